@@ -1,0 +1,32 @@
+PDK_ROOT ?= /opt/pdk
+PDK ?= sky130A
+MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
+MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
+CONFIG := signoff/thetra.toml
+
+CELLS := $(basename $(notdir $(wildcard layout/*.tcl)))
+LIBRARY := $(wildcard lib/*.tcl)
+MAGS := $(CELLS:%=build/mag/%.mag)
+
+export PDK_ROOT
+
+.PHONY: all layout test signoff clean
+.DELETE_ON_ERROR:
+
+all: layout signoff
+
+layout: $(MAGS)
+
+build/mag/%.mag: layout/%.tcl $(LIBRARY)
+	@mkdir -p build/log
+	THETRA_SCRIPT=$< $(MAGIC) lib/batch.tcl </dev/null >build/log/$*.log 2>&1 || { cat build/log/$*.log; exit 1; }
+
+test:
+	tclsh tests/all.tcl
+
+signoff: layout
+	signoff run $(CONFIG); status=$$?; \
+	cat build/signoff/thetra/spec/table.md; exit $$status
+
+clean:
+	rm -rf build

@@ -1,0 +1,107 @@
+Primitive library
+=================
+
+The package ``thetra`` in ``lib/`` paints layouts in Magic. Every dimension it draws comes from the kit's own Magic files, read when the package loads, so a cell that builds is drawn to the kit it was built for.
+
+Kit rules
+---------
+
+``thetra::rules::load KIT`` reads the DRC section of ``$PDK_ROOT/KIT/libs.tech/magic/KIT.tech`` and the device defaults of ``KIT.tcl`` beside it. Each constant is looked up by the rule name in the kit's own message, its kind and its layers, and converted to micrometres. A kit that is not installed, a missing or unreadable rule file, a rule file without a DRC section and a rule that is missing or carries two values all stop the load with an error. ``thetra::rule KEY`` returns one constant.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Key
+     - Kit rule
+     - sky130A value (um)
+   * - ``diff.width``
+     - diff/tap.1
+     - 0.15
+   * - ``licon.width``
+     - licon.1
+     - 0.17
+   * - ``licon.gate``
+     - licon.11
+     - 0.055
+   * - ``licon.tap``
+     - licon.7
+     - 0.12
+   * - ``poly.endcap``
+     - poly.8
+     - 0.13
+   * - ``pcon.pdiff``
+     - licon.9 + psdm.5a
+     - 0.235
+   * - ``via1.width``
+     - via.1a + 2 * via.4a
+     - 0.26
+   * - ``dnwell.nwellin``, ``dnwell.nwellout``
+     - nwell.5a, 7
+     - 1.03, 0.4
+   * - ``nfet_01v8.wmin``, ``nfet_01v8.lmin``
+     - device defaults
+     - 0.42, 0.15
+
+The full list of keys is in ``lib/rules.tcl``.
+
+Leaf cells
+----------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Procedure
+     - Draws
+   * - ``finger DEVICE X Y W L ?HEAD?``
+     - one ``nfet_01v8`` or ``pfet_01v8`` gate with a contacted strip on each side and a contacted poly head above or below; refuses W or L under the kit's minimum and sizes off the 5 nm grid
+   * - ``sdcontact DEVICE X Y W``
+     - a source or drain contact column from diffusion to metal1
+   * - ``tap TYPE X1 Y1 X2 Y2``
+     - a ``ptap`` or ``ntap`` strip contacted to metal1
+   * - ``stack BOTTOM TOP X1 Y1 X2 Y2``
+     - a contact region from diffusion, tap or poly up to li or metal1
+   * - ``via LEVEL X Y``
+     - a via1 or via2 with its metal ends
+
+Primitives
+----------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Procedure
+     - Contents
+   * - ``diffpair DEVICE W L FINGERS``
+     - a pair in two rows of two halves, ABBA over BAAB on the left and BAAB over ABBA on the right, with common source, one end dummy of the same W and L at each end of every half row, and a tap ring with a tap column between the halves
+   * - ``ptapring X1 Y1 X2 Y2 ?NET?``
+     - a closed p-tap ring contacted to metal1
+   * - ``ntapring X1 Y1 X2 Y2 ?INNER? ?NET?``
+     - a closed n-tap ring in its n-well
+   * - ``dnwring X1 Y1 X2 Y2 ?NET?``
+     - a deep n-well under an n-well ring that overlaps its edge by the kit's inner and outer margins, with an n-tap ring in the middle of the n-well ring
+
+A pair's dummies take the pair's source on their outer strip and the rail on their gate, which keeps them off. Each half row ends on drains of one device, so each drain carries the dummies of two half rows. The tap column is there because Magic's latch-up rules in the full style are met only within about 7.5 um of a tap contact.
+
+Cells
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Contents
+     - Ports
+   * - ``diffpair_p_w5l1x8``
+     - the OTA's PMOS input pair, 8 fingers of 5/1 per device, in its own n-well tied to the common source by the n-tap ring
+     - ``da db ga gb s vdd``
+   * - ``diffpair_n_w5l1x8``
+     - an NMOS pair of the same structure in a p-tap ring on ``vss``
+     - ``da db ga gb s vss``
+   * - ``ptapring_n_w5l1x2``
+     - an ``nfet_01v8`` of two 5/1 fingers inside a p-tap ring on ``vss``
+     - ``d g s vss``
+   * - ``dnwring_n_w5l1x2``
+     - the same device in an isolated p-well with its own p-tap ring, inside a deep n-well ring
+     - ``d g s vpw vdnw``
+
+The dummies of a pair appear in its schematic as devices of their own, gate on the rail. Drain, source and gate tracks are metal2; the gate tracks of both rows join on metal3 straps outside the ring, where the gate and rail ports sit.

@@ -1,0 +1,135 @@
+# interleaving of one row
+proc thetra::pattern {fingers row} {
+    if {$fingers < 4 || $fingers % 4} {
+        error "a pair row needs a multiple of four fingers, not $fingers"
+    }
+    set unit [expr {$row % 2 ? {B A A B} : {A B B A}}]
+    return [concat {*}[lrepeat [expr {$fingers / 4}] $unit]]
+}
+
+# differential pair in two rows of two halves
+# The halves read ABBA over BAAB on the left and BAAB over ABBA on the right,
+# so each drain takes the end dummies of two half rows. Dummies have the
+# pair's source on their outer strip and the rail on their gate. A tap column
+# splits the halves, because Magic's latch-up rule reaches only about 7.5 um
+# from a tap contact. The ring is an n-tap ring tied to the source for a p
+# pair and a p-tap ring on the rail for an n pair.
+proc thetra::diffpair {device w l fingers} {
+    switch -- $device {
+        nfet_01v8 {set rail vss; set ring ptap; set ringnet vss}
+        pfet_01v8 {set rail vdd; set ring ntap; set ringnet s}
+        default   {error "a pair is nfet_01v8 or pfet_01v8, not $device"}
+    }
+    if {$fingers % 2} {
+        error "a pair needs an even number of fingers, not $fingers"
+    }
+    set half [expr {$fingers / 2}]
+    set track 0.6
+    set clear 0.6
+    set gap [expr {$device eq "pfet_01v8" ? [rule pcon.pdiff] : [rule pcon.diff]}]
+    set cut [rule licon.width]
+    set tw [tapwidth]
+    set x0 1.0
+
+    # heights
+    set low(rail) $clear
+    set low(gb) [expr {$low(rail) + $track}]
+    set low(ga) [expr {$low(gb) + $track}]
+    set y2 [expr {$low(ga) + $clear + $cut + $gap}]
+    set sd(da2) [expr {$y2 + $w + $clear}]
+    set sd(s) [expr {$sd(da2) + $track}]
+    set sd(db) [expr {$sd(s) + $track}]
+    set sd(da) [expr {$sd(db) + $track}]
+    set y1 [expr {$sd(da) + $clear}]
+    set high(ga) [expr {$y1 + $w + $gap + $cut + $clear}]
+    set high(gb) [expr {$high(ga) + $track}]
+    set high(rail) [expr {$high(gb) + $track}]
+    set top [expr {$high(rail) + $clear}]
+
+    # rows
+    set rows {}
+    set x $x0
+    foreach column {0 1} {
+        foreach {index y head} [list 0 $y1 top 1 $y2 bottom] {
+            set pattern [pattern $half [expr {$index + $column}]]
+            set gates [concat rail $pattern rail]
+            set strips [concat s [stripnets $pattern s] s]
+            lappend rows [list $index [row $device $x $y $w $l $gates $strips $head]]
+        }
+        set end [dict get [lindex $rows end 1] right]
+        if {$column == 0} {
+            set split [expr {$end + $x0}]
+            set x [expr {$split + $tw + $x0}]
+        }
+    }
+    set right [expr {$end + $x0}]
+
+    # gate channels
+    foreach entry $rows {
+        lassign $entry index placed
+        foreach gate [dict get $placed gates] {
+            lassign $gate x net head
+            set net [expr {$net eq "rail" ? "rail" : "g[string tolower $net]"}]
+            if {$index == 0} {
+                riser $x [lindex $head 1] $high($net)
+            } else {
+                riser $x [lindex $head 3] $low($net)
+            }
+        }
+    }
+
+    # source and drain channel
+    # The upper row takes the upper drain track of its net and the lower row
+    # the lower one, so risers from both rows never meet in one column.
+    foreach entry $rows {
+        lassign $entry index placed
+        foreach strip [dict get $placed strips] {
+            lassign $strip x net
+            if {$index == 0} {
+                riser $x $y1 $sd($net)
+            } else {
+                riser $x [expr {$y2 + $w}] [expr {$net eq "da" ? $sd(da2) : $sd($net)}]
+            }
+        }
+    }
+    foreach x [list [expr {$x0 / 2.0}] [expr {$right - $x0 / 2.0}]] {
+        riser $x $sd(da2) $sd(da)
+        via 1 $x $sd(da2)
+    }
+
+    # ring and tap column
+    set r1 [expr {-$tw}]; set r2 [expr {$right + $tw}]
+    set b1 [expr {-$tw}]; set b2 [expr {$top + $tw}]
+    tapring $ring $r1 $b1 $r2 $b2 [list $split]
+    if {$ring eq "ntap"} {
+        set grow [rule nwell.ntap]
+        rect nwell [expr {$r1 - $grow}] [expr {$b1 - $grow}] [expr {$r2 + $grow}] [expr {$b2 + $grow}]
+    }
+    set leftring [expr {-$tw / 2.0}]
+    set rightring [expr {$right + $tw / 2.0}]
+
+    # ports
+    set outside [expr {$r2 + 1.5}]
+    track $sd(da2) [expr {$x0 / 2.0 - 0.3}] [expr {$right - $x0 / 2.0 + 0.3}]
+    foreach net {da db s} {
+        track $sd($net) [expr {$x0 / 2.0 - 0.3}] $outside
+        pin $net m2 [expr {$outside - 0.6}] [expr {$sd($net) - 0.16}] $outside [expr {$sd($net) + 0.16}]
+    }
+    if {$ringnet eq "s"} {
+        via 1 $rightring $sd(s)
+    }
+    set strapx [dict create ga [expr {$r1 - 0.8}] gb [expr {$r1 - 1.6}] rail [expr {$r1 - 2.4}]]
+    foreach net {ga gb rail} {
+        set x [dict get $strapx $net]
+        foreach y [list $low($net) $high($net)] {
+            track $y [expr {$x - 0.2}] [expr {$right - $x0 / 2.0}]
+            if {$net eq "rail" && $ringnet eq "vss"} {
+                via 1 $leftring $y
+            }
+        }
+        strap $x $low($net) $high($net) [list $low($net) $high($net)]
+        set name [expr {$net eq "rail" ? $rail : $net}]
+        pin $name m3 [expr {$x - 0.165}] [expr {$top / 2.0 - 0.3}] [expr {$x + 0.165}] [expr {$top / 2.0 + 0.3}]
+    }
+    return [list [expr {$r1 - 2.8}] $b1 $outside $b2]
+}

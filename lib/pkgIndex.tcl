@@ -1,0 +1,6 @@
+package ifneeded thetra 0.1 [list apply {{dir} {
+    foreach file {rules leaf route rings row diffpair device cell} {
+        source [file join $dir $file.tcl]
+    }
+    package provide thetra 0.1
+}} $dir]

@@ -1,0 +1,57 @@
+namespace eval primitives {
+    namespace import ::tcltest::*
+    package require thetra
+    thetra::rules::load sky130A
+
+    case pattern-rows {pair rows alternate ABBA and BAAB} -body {
+        list [thetra::pattern 8 0] [thetra::pattern 8 1]
+    } -result {{A B B A A B B A} {B A A B B A A B}}
+
+    case pattern-four {four fingers make one ABBA row} -body {
+        thetra::pattern 4 0
+    } -result {A B B A}
+
+    case pattern-six {a row of six fingers is refused} -body {
+        thetra::pattern 6 0
+    } -returnCodes error -result {a pair row needs a multiple of four fingers, not 6}
+
+    case strips-abba {an ABBA row has drains on its end strips} -body {
+        thetra::stripnets {A B B A} s
+    } -result {da s db s da}
+
+    case strips-clash {an ABAB row puts two drains on one strip} -body {
+        thetra::stripnets {A B A B} s
+    } -returnCodes error -result {pattern A B A B puts db and da on strip 2}
+
+    case pair-device {a pair of another device is refused} -body {
+        thetra::diffpair nfet_01v8_lvt 5 1 8
+    } -returnCodes error -result {a pair is nfet_01v8 or pfet_01v8, not nfet_01v8_lvt}
+
+    case pair-odd {a pair of an odd finger count is refused} -body {
+        thetra::diffpair pfet_01v8 5 1 7
+    } -returnCodes error -result {a pair needs an even number of fingers, not 7}
+
+    case ring-under-least {a tap ring one grid step under its least size is refused} -body {
+        thetra::ptapring 0 0 1.125 1.2
+    } -returnCodes error -result {tap ring 1.125 x 1.2 is under its least size 1.13}
+
+    case ring-under-least-height {the least size holds in both directions} -body {
+        thetra::ptapring 0 0 1.2 1.125
+    } -returnCodes error -result {tap ring 1.2 x 1.125 is under its least size 1.13}
+
+    case deepwell-under-least {a deep n-well ring one grid step under its least size is refused} -body {
+        thetra::dnwring 0 0 4.125 5
+    } -returnCodes error -result {deep n-well ring 4.125 x 5 is under its least size 4.13}
+
+    case rings-at-least {rings at their least size are drawn clean} -body {
+        lassign [magic {
+            thetra::build ring {thetra::ptapring 0 0 1.13 1.13 vss} .
+            puts "RING [thetra::drccount]"
+            thetra::build deepwell {thetra::dnwring 0 0 4.13 4.13 vdnw} .
+            puts "DEEPWELL [thetra::drccount]"
+        }] code output
+        list $code [regexp -inline {RING \d+} $output] [regexp -inline {DEEPWELL \d+} $output] \
+            [regexp -inline {ERROR[^\n]*} $output]
+    } -result {0 {{RING 0}} {{DEEPWELL 0}} {}}
+}
+namespace delete primitives
