@@ -1,6 +1,5 @@
 namespace eval thetra::rules {
     variable statements {}
-    variable techfile ""
     variable value
     array set value {}
 }
@@ -52,16 +51,15 @@ proc thetra::rules::parse {techfile} {
         error "rule file $techfile has no drc section"
     }
 
-    # statements hold nanometres at scalefactor 10
+    # values count lambda, 10 nm in this kit, over the scale factor
+    set length [expr {0.01 / $scale}]
     set converted {}
     foreach statement $statements {
         lassign $statement kind name layers number
-        set length [expr {10.0 / $scale / 1000.0}]
-        if {$kind eq "message"} {
-        } elseif {$kind eq "area"} {
-            set number [expr {round($number * $length * $length * 1e6) / 1e6}]
-        } else {
-            set number [expr {round($number * $length * 1e4) / 1e4}]
+        switch -- $kind {
+            message {}
+            area    {set number [expr {round($number * $length * $length * 1e6) / 1e6}]}
+            default {set number [expr {round($number * $length * 1e4) / 1e4}]}
         }
         lappend converted [list $kind $name $layers $number]
     }
@@ -136,7 +134,6 @@ proc thetra::rules::device {kit device} {
 }
 
 proc thetra::rules::load {kit} {
-    variable techfile
     variable value
     if {![info exists ::env(PDK_ROOT)]} {
         error "PDK_ROOT is not set"
