@@ -104,4 +104,31 @@ Cells
      - the same device in an isolated p-well with its own p-tap ring, inside a deep n-well ring
      - ``d g s vpw vdnw``
 
-The dummies of a pair appear in its schematic as devices of their own, gate on the rail. Drain, source and gate tracks are metal2; the gate tracks of both rows join on metal3 straps outside the ring, where the gate and rail ports sit.
+The dummies of a pair appear in its schematic as devices of their own, gate on the rail. Drain, source and gate tracks are metal2. Each drain has two tracks in the channel between the rows, joined by metal1 jumpers at both ends, and the two gate channels stack their tracks in opposite orders. The gate tracks of both rows join on metal3 straps outside the ring, ``ga`` on the left and ``gb`` on the right, each beside a strap of the rail.
+
+The wiring capacitances below come from the pex netlist of ``signoff run signoff/thetra.toml --only pex`` on ``diffpair_p_w5l1x8``. They show what the symmetric routing buys.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Coupling
+     - Side A (fF)
+     - Side B (fF)
+   * - drain to own gate
+     - 2.55
+     - 2.59
+   * - drain to other gate
+     - 0.23
+     - 0.17
+   * - drain to source
+     - 8.96
+     - 9.24
+   * - drain to ``vdd``
+     - 1.30
+     - 1.28
+   * - gate to ``vdd``
+     - 4.57
+     - 4.57
+   * - gate to source
+     - 6.18
+     - 6.23

@@ -29,14 +29,17 @@ proc thetra::diffpair {device w l fingers} {
     set gap [expr {$device eq "pfet_01v8" ? [rule pcon.pdiff] : [rule pcon.diff]}]
     set cut [rule licon.width]
     set tw [tapwidth]
-    set x0 1.0
+    set x0 1.2
 
     # heights
+    # The two gate channels take their tracks in opposite orders and each
+    # drain has two tracks, so both sides of the pair see the same wiring.
     set low(rail) $clear
-    set low(gb) [expr {$low(rail) + $track}]
-    set low(ga) [expr {$low(gb) + $track}]
-    set y2 [expr {$low(ga) + $clear + $cut + $gap}]
-    set sd(da2) [expr {$y2 + $w + $clear}]
+    set low(ga) [expr {$low(rail) + $track}]
+    set low(gb) [expr {$low(ga) + $track}]
+    set y2 [expr {$low(gb) + $clear + $cut + $gap}]
+    set sd(db2) [expr {$y2 + $w + $clear}]
+    set sd(da2) [expr {$sd(db2) + $track}]
     set sd(s) [expr {$sd(da2) + $track}]
     set sd(db) [expr {$sd(s) + $track}]
     set sd(da) [expr {$sd(db) + $track}]
@@ -88,13 +91,17 @@ proc thetra::diffpair {device w l fingers} {
             if {$index == 0} {
                 riser $x $y1 $sd($net)
             } else {
-                riser $x [expr {$y2 + $w}] [expr {$net eq "da" ? $sd(da2) : $sd($net)}]
+                riser $x [expr {$y2 + $w}] $sd([expr {$net eq "s" ? "s" : "${net}2"}])
             }
         }
     }
-    foreach x [list [expr {$x0 / 2.0}] [expr {$right - $x0 / 2.0}]] {
-        riser $x $sd(da2) $sd(da)
-        via 1 $x $sd(da2)
+    set jumper(da) [list 0.35 [expr {$right - 0.85}]]
+    set jumper(db) [list 0.85 [expr {$right - 0.35}]]
+    foreach net {da db} {
+        foreach x $jumper($net) {
+            riser $x $sd(${net}2) $sd($net)
+            via 1 $x $sd(${net}2)
+        }
     }
 
     # ring and tap column
@@ -109,27 +116,37 @@ proc thetra::diffpair {device w l fingers} {
     set rightring [expr {$right + $tw / 2.0}]
 
     # ports
-    set outside [expr {$r2 + 1.5}]
-    track $sd(da2) [expr {$x0 / 2.0 - 0.3}] [expr {$right - $x0 / 2.0 + 0.3}]
+    # Gate straps sit on opposite sides, each beside a rail strap, so both
+    # gates couple alike to the rail.
+    set outside [expr {$r2 + 3.0}]
+    foreach net {da2 db2} {
+        track $sd($net) 0.05 [expr {$right - 0.05}]
+    }
     foreach net {da db s} {
-        track $sd($net) [expr {$x0 / 2.0 - 0.3}] $outside
+        track $sd($net) 0.05 $outside
         pin $net m2 [expr {$outside - 0.6}] [expr {$sd($net) - 0.16}] $outside [expr {$sd($net) + 0.16}]
     }
     if {$ringnet eq "s"} {
         via 1 $rightring $sd(s)
     }
-    set strapx [dict create ga [expr {$r1 - 0.8}] gb [expr {$r1 - 1.6}] rail [expr {$r1 - 2.4}]]
-    foreach net {ga gb rail} {
-        set x [dict get $strapx $net]
+    set straps [list ga [expr {$r1 - 0.8}] 0.05 [expr {$right - 0.05}] \
+                     gb [expr {$r2 + 0.8}] 0.05 [expr {$right - 0.05}] \
+                     rail [expr {$r1 - 1.6}] 0.05 [expr {$right - 0.05}] \
+                     rail [expr {$r2 + 1.6}] 0.05 [expr {$right - 0.05}]]
+    foreach {net x from to} $straps {
         foreach y [list $low($net) $high($net)] {
-            track $y [expr {$x - 0.2}] [expr {$right - $x0 / 2.0}]
-            if {$net eq "rail" && $ringnet eq "vss"} {
-                via 1 $leftring $y
-            }
+            track $y [expr {min($x - 0.2, $from)}] [expr {max($x + 0.2, $to)}]
         }
         strap $x $low($net) $high($net) [list $low($net) $high($net)]
-        set name [expr {$net eq "rail" ? $rail : $net}]
-        pin $name m3 [expr {$x - 0.165}] [expr {$top / 2.0 - 0.3}] [expr {$x + 0.165}] [expr {$top / 2.0 + 0.3}]
     }
-    return [list [expr {$r1 - 2.8}] $b1 $outside $b2]
+    if {$ringnet eq "vss"} {
+        foreach y [list $low(rail) $high(rail)] {
+            via 1 $leftring $y
+            via 1 $rightring $y
+        }
+    }
+    foreach {net x} [list ga [expr {$r1 - 0.8}] gb [expr {$r2 + 0.8}] $rail [expr {$r1 - 1.6}]] {
+        pin $net m3 [expr {$x - 0.165}] [expr {$top / 2.0 - 0.3}] [expr {$x + 0.165}] [expr {$top / 2.0 + 0.3}]
+    }
+    return [list [expr {$r1 - 2.0}] $b1 $outside $b2]
 }
