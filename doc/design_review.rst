@@ -50,7 +50,7 @@ The twelve findings come from *Design review of the plan*. The figures in the fa
      - The headroom table of the sizing script at 15 corners, failing below Vdsat + 50 mV, and ``settle`` at sf_m40. Not built yet: ``brief:test:ota_headroom``, ``brief:bench:settle``. Case 1 of the second review shows that the summing nodes can settle well above ``vcmi``.
    * - 6
      - Slewing and switch poles were left out of the settling estimate.
-     - A rising output slews on the 4 µA output branch, not the 10 µA tail, which takes 0.28 µs. A ``vcm`` switch of the widths in the thesis, chapter 4, has 54 kΩ at 0.9 V and 128 kΩ at 0.95 V at ss_m40. Settling then reaches 1.57 µs against the 1.5 µs row.
+     - A rising output slews on the 4 µA output branch, not the 10 µA tail, which takes 0.28 µs. A ``vcm`` switch sized as in the thesis, section 4.3.2, has 54 kΩ at 0.9 V and 128 kΩ at 0.95 V at ss_m40. Settling then reaches 1.57 µs against the 1.5 µs row.
      - serious
      - Driven-node switches are sized for at most 10 kΩ from 0.8 V to 1.1 V at ss_m40. Slewing is taken from the branch current, and the estimate uses the cap-high corner and 125 °C. The design target is 1.2 µs.
      - ``settle`` at ss_m40, sf_m40, fs_m40 and ss_125, and the switch resistance at 0.95 V at ss_m40 against a DC sweep. Not built yet: ``brief:bench:settle``, ``brief:test:tgate_resistance``.
@@ -120,7 +120,7 @@ In steps B and D, C1 samples ``vinp`` and ``vinn`` with its top plates at ``vcmi
 
    (C1 + C2 + C3)·(x[k+1] - vcm) = C2·(x[k] - vcm) + C1·(vcmi - Vin,cm) + C3·(vcmi - vcm)
 
-The summing-node common mode x therefore tends to vcmi + C1/(C1+C3)·(vcm - Vin,cm), which is the formula of the case. C2 only sets the rate, a factor C2/(C1+C2+C3) = 3/7 per cycle, so the shift is complete to 1.5 % after five cycles and holds for the rest of the conversion. A reference common mode other than ``vcm`` adds C3/(C1+C3)·(vcm - Vref,cm) in the same way.
+The summing-node common mode x therefore tends to vcmi + C1/(C1+C3)·(vcm - Vin,cm), which is the formula of the case. C2 only sets the rate, a factor C2/(C1+C2+C3) = 3/7 per cycle, so the shift is complete to 1.4 % after five cycles and holds for the rest of the conversion. A reference common mode other than ``vcm`` adds C3/(C1+C3)·(vcm - Vref,cm) in the same way.
 
 When the bottom plates of C1p and C1n are shorted to each other in the transfer phase instead, the top-plate common-mode charge of C1 stays at C1·(vcmi - Vin,cm) in both phases and C1 adds no common-mode charge. The balance becomes (C2 + C3)·(x[k+1] - vcm) = C2·(x[k] - vcm) + C3·(vcmi - vcm), whose fixed point is ``vcmi`` for any input common mode. The shorted bottom plates then sit at the input common mode, so their substrate parasitic sees no step once x has settled. The differential transfer is unchanged, because both bottom plates still end at one potential.
 
@@ -159,7 +159,7 @@ The fix for ``adc_core`` has three parts. The bottom plates of C1p and C1n are s
 OTA offset in the cyclic steps
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Each cyclic step adds (C1+C3)/C4·Vos to the residue, 24 mV for the allowed 18 mV of OTA offset, and no inversion follows to cancel it. With d5 = 0, the next code edge is placed correctly only while 62.5 mV + 2·e_lo - e_hi + Vos stays positive, where e_lo and e_hi are the threshold errors of ``c_lo`` and ``c_hi``. Threshold errors of -20 mV and +20 mV leave 2.5 mV, and an offset of -24 mV turns this into -21.5 mV. A residue error e before the sixth digit moves the code by e/Vrc LSB, so alternate edges move by 21.5 mV/250 mV = 0.09 LSB. This raises the DNL budget of *Thetra architecture*, section Budgets, from 0.49 LSB to 0.56 LSB when the 0.09 LSB takes the place of the 0.02 LSB comparator share, and to 0.58 LSB when it adds to it. Either total exceeds the 0.5 LSB row.
+Each cyclic step adds (C1+C3)/C4·Vos to the residue, 24 mV for the allowed 18 mV of OTA offset, and no inversion follows to cancel it. With d5 = 0, the next code edge is placed correctly only while 62.5 mV + 2·e_lo - e_hi + Voff stays positive, where e_lo and e_hi are the threshold errors of ``c_lo`` and ``c_hi`` and Voff is the offset added by the step. Threshold errors of -20 mV and +20 mV leave 2.5 mV, and an offset of -24 mV turns this into -21.5 mV. An error e in the residue that enters the last decision moves the code by e/Vrc LSB, so alternate edges move by 21.5 mV/250 mV = 0.09 LSB. This raises the DNL budget of *Thetra architecture*, section Budgets, from 0.49 LSB to 0.56 LSB when the 0.09 LSB takes the place of the 0.02 LSB comparator share, and to 0.58 LSB when it adds to it. Either total exceeds the 0.5 LSB row.
 
 The arithmetic above was checked for this document. Nothing was simulated, because the behavioural loop is not built yet. The ``dnl`` bench as planned takes the extracted capacitor values and the comparator offsets, but neither an OTA offset nor random capacitor mismatch. The case stays open until the following are in place.
 
@@ -170,7 +170,7 @@ The arithmetic above was checked for this document. Nothing was simulated, becau
 PNP saturation-current mismatch
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The rotation of the six mirror elements averages the current ratio, but QA always carries one unit and QB five. A saturation-current ratio IsA/IsB therefore adds (kT/q)·ln(IsA/IsB) to dVBE at every step and survives the average. At 300.15 K, kT/q = 25.865 mV, a 1 % mismatch gives 0.257 mV and dVBE = (kT/q)·ln 5 = 41.63 mV. The ratio ln(1.01)/ln 5 = 0.618 % does not depend on temperature, so the figure of 0.62 % in the case holds, against the 0.1 % 3-sigma ``dvbe_spread`` row.
+The rotation of the six mirror elements averages the current ratio, but QA always carries one unit and QB five. A saturation-current ratio IsA/IsB therefore adds (kT/q)·ln(IsA/IsB) to dVBE at every step and survives the average. At 300.15 K, where kT/q = 25.865 mV, a 1 % mismatch gives 0.257 mV and dVBE = (kT/q)·ln 5 = 41.63 mV. For a fixed ratio of saturation currents the fraction ln(1.01)/ln 5 = 0.618 % does not depend on temperature, so the figure of 0.62 % in the case holds, against the 0.1 % 3-sigma ``dvbe_spread`` row.
 
 The kit's models were read for ``sky130_fd_pr__pnp_05v5_W3p40L3p40``. In the combined model library (``libs.tech/combined``), which ``signoff`` loads and whose ``tt_mm`` section sets ``MC_MM_SWITCH`` = 1 for mismatch samples, every instance draws its own ``mm_is`` and ``mm_bf`` from ``AGAUSS``, both divided by √mult.
 
@@ -187,8 +187,8 @@ The kit's models were read for ``sky130_fd_pr__pnp_05v5_W3p40L3p40``. In the com
      - 0.45 × 5.537 % = 2.49 %
      - BF, ISE and VAF
 
-The library in ``libs.tech/ngspice`` describes the same statistics in comments only and fixes its mismatch parameters at zero, so a deck that loads it sees no PNP mismatch.
+ngspice evaluates ``AGAUSS`` anew at each use of these parameters, so IS, XTI, BF, ISE and VAF each vary on their own draw. A scratch operating point of one mismatch sample, printed with ``showmod`` and not kept, shows IS and XTI of one instance moving by different amounts. The library in ``libs.tech/ngspice`` describes the same statistics in comments only and fixes its mismatch parameters at zero, so a deck that loads it sees no PNP mismatch.
 
-From the IS term alone, QA and QB of four units each give a sigma of 0.216 %·√(2/4) = 0.153 % in ln(IsA/IsB). Its 3-sigma value of 0.46 % is 0.28 % of dVBE, about three times the row, so the kit's own mismatch fails the row without any planted error. This figure was computed from the model text and leaves out the BF term. Because XTI carries the same draw, the term scales with 1 + 5·ln(T/303.15 K), 0.95 at 27 °C and 2.36 at 125 °C, and a one-point trim of the PTAT gain does not remove it.
+From the IS term alone, QA and QB of four units each give a sigma of 0.216 %·√(2/4) = 0.153 % in ln(IsA/IsB). Its 3-sigma value of 0.46 % is 0.28 % of dVBE, about three times the row, so the kit's own mismatch fails the row without any planted error. This figure was computed from the model text and leaves out the BF term. XTI = 5·(1 + ``mm_is``) varies with an absolute sigma of 5 × 0.216 % = 0.011, and that deviation times ln(T/303.15 K) adds to ln Is, since the model's reference temperature is 30 °C. That is negligible at 27 °C but about 0.28 % per unit at -40 °C and 0.29 % at 125 °C, as large as the IS term, and a one-point trim of the PTAT gain does not remove it.
 
 Exchanging the roles of QA and QB, with the six mirror steps run in both positions and averaged, puts ln(IsA/IsB) into the two halves with opposite signs, so the term cancels in the average. This is a rule for ``sensor_frontend``, which is not built yet. The ``sensor`` bench keeps its 40 mismatch samples (``brief:bench:sensor``) and adds a planted 1 % IS mismatch between QA and QB, which must read back as 0.62 % with fixed roles and near zero with the exchange (``brief:case:sensor_planted_mismatch``).

@@ -4,16 +4,22 @@ namespace eval thetra::rules {
     array set value {}
 }
 
-# magic drc statements
-proc thetra::rules::parse {techfile} {
-    variable statements
-    if {![file readable $techfile]} {
-        error "rule file $techfile cannot be read"
+# text of a kit file with its continued lines joined
+proc thetra::rules::slurp {file what} {
+    if {![file readable $file]} {
+        error "$what $file cannot be read"
     }
-    set fd [open $techfile]
+    set fd [open $file]
     set text [read $fd]
     close $fd
     regsub -all {\\\n} $text " " text
+    return $text
+}
+
+# magic drc statements
+proc thetra::rules::parse {techfile} {
+    variable statements
+    set text [slurp $techfile "rule file"]
 
     set statements {}
     set inside 0
@@ -112,13 +118,7 @@ proc thetra::rules::quoted {name} {
 # device limits from the kit's magic device defaults
 proc thetra::rules::device {kit device} {
     set script [file join $::env(PDK_ROOT) $kit libs.tech magic $kit.tcl]
-    if {![file readable $script]} {
-        error "device file $script cannot be read"
-    }
-    set fd [open $script]
-    set text [read $fd]
-    close $fd
-    regsub -all {\\\n} $text " " text
+    set text [slurp $script "device file"]
     set head "proc sky130::sky130_fd_pr__${device}_defaults {} \{"
     set first [string first $head $text]
     if {$first < 0} {

@@ -45,6 +45,13 @@ namespace eval rules {
         withroot [fakekit partial.tech] {thetra::rules::load sky130A}
     } -returnCodes error -match glob -result {rule spacing diff/tap.3 on alldifflv: 0 values*}
 
+    case device-file-missing {a kit without its device defaults fails} -body {
+        set kit [fakekit ""]
+        file copy [file join $::env(PDK_ROOT) sky130A libs.tech magic sky130A.tech] \
+            [file join $kit sky130A libs.tech magic sky130A.tech]
+        withroot $kit {thetra::rules::load sky130A}
+    } -returnCodes error -match glob -result {device file * cannot be read}
+
     case rule-ambiguous {two values under one rule name fail} -body {
         thetra::rules::parse [file join $::root tests cases ambiguous.tech]
         thetra::rules::lookup width diff/tap.1 ndiff
