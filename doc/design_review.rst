@@ -50,7 +50,7 @@ The twelve findings come from *Design review of the plan*. The figures in the fa
      - The headroom table of the sizing script at 15 corners, failing below Vdsat + 50 mV, and ``settle`` at sf_m40. Not built yet: ``brief:test:ota_headroom``, ``brief:bench:settle``. Case 1 of the second review shows that the summing nodes can settle well above ``vcmi``.
    * - 6
      - Slewing and switch poles were left out of the settling estimate.
-     - A rising output slews on the 4 µA output branch, not the 10 µA tail, which takes 0.28 µs. A ``vcm`` switch sized as in the thesis, section 4.3.2, has 54 kΩ at 0.9 V and 128 kΩ at 0.95 V at ss_m40. Settling then reaches 1.57 µs against the 1.5 µs row.
+     - A rising output slews on the 4 µA output branch, not the 10 µA tail, which takes 0.28 µs. A ``vcm`` switch sized as in the thesis, section 4.3.2 (table 4.2), has 54 kΩ at 0.9 V and 128 kΩ at 0.95 V at ss_m40. Settling then reaches 1.57 µs against the 1.5 µs row.
      - serious
      - Driven-node switches are sized for at most 10 kΩ from 0.8 V to 1.1 V at ss_m40. Slewing is taken from the branch current, and the estimate uses the cap-high corner and 125 °C. The design target is 1.2 µs.
      - ``settle`` at ss_m40, sf_m40, fs_m40 and ss_125, and the switch resistance at 0.95 V at ss_m40 against a DC sweep. Not built yet: ``brief:bench:settle``, ``brief:test:tgate_resistance``.
@@ -192,3 +192,5 @@ ngspice evaluates ``AGAUSS`` anew at each use of these parameters, so IS, XTI, B
 From the IS term alone, QA and QB of four units each give a sigma of 0.216 %·√(2/4) = 0.153 % in ln(IsA/IsB). Its 3-sigma value of 0.46 % is 0.28 % of dVBE, about three times the row, so the kit's own mismatch fails the row without any planted error. This figure was computed from the model text and leaves out the BF term. XTI = 5·(1 + ``mm_is``) varies with an absolute sigma of 5 × 0.216 % = 0.011, and that deviation times ln(T/303.15 K) adds to ln Is, since the model's reference temperature is 30 °C. That is negligible at 27 °C but about 0.28 % per unit at -40 °C and 0.29 % at 125 °C, as large as the IS term, and a one-point trim of the PTAT gain does not remove it.
 
 Exchanging the roles of QA and QB, with the six mirror steps run in both positions and averaged, puts ln(IsA/IsB) into the two halves with opposite signs, so the term cancels in the average. This is a rule for ``sensor_frontend``, which is not built yet. The ``sensor`` bench keeps its 40 mismatch samples (``brief:bench:sensor``) and adds a planted 1 % IS mismatch between QA and QB, which must read back as 0.62 % with fixed roles and near zero with the exchange (``brief:case:sensor_planted_mismatch``).
+
+A scratch operating-point run on the same models, not kept, also read dVBE between 1.2 % and 3.5 % above (kT/q)·ln 5 at 27 °C for one unit at currents from 0.1 µA to 4 µA. That is outside the 1 % allowed to the second route for dVBE in *Thetra architecture*, section Figures checked a second way, and exchanging the roles does not remove it. The ``sensor`` bench has to reproduce it before the second route is set (``brief:case:dvbe_systematic``).
