@@ -73,12 +73,12 @@ Primitives
      - Contents
    * - ``diffpair DEVICE W L FINGERS``
      - a pair in two rows of two halves, ABBA over BAAB on the left and BAAB over ABBA on the right, with common source, one end dummy of the same W and L at each end of every half row, and a tap ring with a tap column between the halves
-   * - ``ptapring X1 Y1 X2 Y2 ?NET?``
-     - a closed p-tap ring contacted to metal1
-   * - ``ntapring X1 Y1 X2 Y2 ?INNER? ?NET?``
-     - a closed n-tap ring in its n-well
+   * - ``ptapring X1 Y1 X2 Y2 ?NET? ?COLUMNS?``
+     - a closed p-tap ring contacted to metal1, with optional tap columns across it; refuses a size under which its contacts no longer fit
+   * - ``ntapring X1 Y1 X2 Y2 ?NET? ?COLUMNS?``
+     - the same in n-tap, in an n-well over all that the ring holds
    * - ``dnwring X1 Y1 X2 Y2 ?NET?``
-     - a deep n-well under an n-well ring that overlaps its edge by the kit's inner and outer margins, with an n-tap ring in the middle of the n-well ring
+     - a deep n-well under an n-well ring that overlaps its edge by the kit's inner and outer margins, with an n-tap ring in the middle of the n-well ring; refuses a size under the deep n-well width or with an opening under the n-well spacing
 
 A pair's dummies take the pair's source on their outer strip and the rail on their gate, which keeps them off. Each half row ends on drains of one device, so each drain carries the dummies of two half rows. The tap column is there because Magic's latch-up rules in the full style are met only within about 7.5 um of a tap contact.
 

@@ -21,7 +21,7 @@ proc thetra::drccount {} {
     set count 0
     foreach {why boxes} [drc listall why] {
         incr count [llength $boxes]
-        puts "drc: $why ([llength $boxes]) at [lrange [lindex $boxes 0] 0 3]"
+        puts "drc: $why ([llength $boxes])"
     }
     return $count
 }

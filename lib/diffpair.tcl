@@ -107,11 +107,7 @@ proc thetra::diffpair {device w l fingers} {
     # ring and tap column
     set r1 [expr {-$tw}]; set r2 [expr {$right + $tw}]
     set b1 [expr {-$tw}]; set b2 [expr {$top + $tw}]
-    tapring $ring $r1 $b1 $r2 $b2 [list $split]
-    if {$ring eq "ntap"} {
-        set grow [rule nwell.ntap]
-        rect nwell [expr {$r1 - $grow}] [expr {$b1 - $grow}] [expr {$r2 + $grow}] [expr {$b2 + $grow}]
-    }
+    ${ring}ring $r1 $b1 $r2 $b2 {} [list $split]
     set leftring [expr {-$tw / 2.0}]
     set rightring [expr {$right + $tw / 2.0}]
 

@@ -31,7 +31,11 @@ proc thetra::pin {name layer x1 y1 x2 y2} {
     rect $layer $x1 $y1 $x2 $y2
     label $name FreeSans 0.2um 0 0 0 c $layer
     port make
-    port use [expr {$name in {vdd vss} ? ($name eq "vdd" ? "power" : "ground") : "signal"}]
+    switch -- $name {
+        vdd     {port use power}
+        vss     {port use ground}
+        default {port use signal}
+    }
     port class inout
 }
 
@@ -105,11 +109,13 @@ proc thetra::via {level x y {vertical 1}} {
 }
 
 # one MOS finger
-# The gate spans x to x + l and y to y + w. The diffusion takes one contacted
-# strip on each side, so fingers placed at the returned pitch share strips.
-# The poly leaves the diffusion on the side given by head and ends in a
-# contacted head with li and m1; the other end gets the plain end cap.
+# The gate spans x to x + l and y to y + w. The diffusion takes one strip on
+# each side, so fingers one gate and one strip apart share strips. The poly
+# leaves the diffusion on the side given by head and ends in a contacted head
+# with li and m1, whose contact region is returned; the other end gets the
+# plain end cap.
 proc thetra::finger {device x y w l {head top}} {
+    variable grid
     foreach limit {wmin lmin} value [list $w $l] {
         set minimum [rule $device.$limit]
         if {$value < $minimum - 1e-9} {
@@ -117,7 +123,7 @@ proc thetra::finger {device x y w l {head top}} {
         }
     }
     if {abs([ongrid $w] - $w) > 1e-9 || abs([ongrid $l] - $l) > 1e-9} {
-        error "$device w = $w, l = $l is off the [set thetra::grid] um grid"
+        error "$device w = $w, l = $l is off the $grid um grid"
     }
     set layers [layers $device]
     set strip [expr {[rule licon.width] + 2 * [rule licon.gate]}]
@@ -155,12 +161,11 @@ proc thetra::finger {device x y w l {head top}} {
     set length [expr {[rule m1.area] / $across}]
     if {$width - 2 * $side + 2 * [rule m1.mconend] < $length} {
         set middle [expr {$x + $l / 2.0}]
-        set half [expr {[ongrid [expr {$length / 2.0 + [set thetra::grid]}]]}]
+        set half [ongrid [expr {$length / 2.0 + $grid}]]
         rect m1 [expr {$middle - $half}] [expr {$c1 - [rule m1.mcon]}] [expr {$middle + $half}] [expr {$c2 + [rule m1.mcon]}]
     }
 
-    return [dict create pitch [expr {$l + $strip}] strip $strip \
-        head [list [expr {$left + $side}] $c1 [expr {$right - $side}] $c2]]
+    return [list [expr {$left + $side}] $c1 [expr {$right - $side}] $c2]
 }
 
 # contacted source or drain strip centred on x
@@ -171,11 +176,10 @@ proc thetra::sdcontact {device x y w} {
 }
 
 # tap strip with its contacts, li and m1
-proc thetra::tap {type x1 y1 x2 y2 {inset {0 0}}} {
+proc thetra::tap {type x1 y1 x2 y2 {along 0}} {
     set layers [layers $type]
     rect [dict get $layers diff] $x1 $y1 $x2 $y2
     set margin [rule licon.tap]
-    lassign $inset along across
     set c1 [expr {$x1 + $margin}]; set d1 [expr {$y1 + $margin}]
     set c2 [expr {$x2 - $margin}]; set d2 [expr {$y2 - $margin}]
     set vertical [expr {$y2 - $y1 >= $x2 - $x1}]

@@ -11,10 +11,10 @@ proc thetra::tapring {type x1 y1 x2 y2 {columns {}} {net ""}} {
     }
     tap $type $x1 $y1 $x2 [expr {$y1 + $width}]
     tap $type $x1 [expr {$y2 - $width}] $x2 $y2
-    tap $type $x1 $y1 [expr {$x1 + $width}] $y2 [list $along 0]
-    tap $type [expr {$x2 - $width}] $y1 $x2 $y2 [list $along 0]
+    tap $type $x1 $y1 [expr {$x1 + $width}] $y2 $along
+    tap $type [expr {$x2 - $width}] $y1 $x2 $y2 $along
     foreach x $columns {
-        tap $type $x $y1 [expr {$x + $width}] $y2 [list $along 0]
+        tap $type $x $y1 [expr {$x + $width}] $y2 $along
     }
 
     # li and metal1 frames hide the end overlaps of the strips
@@ -40,36 +40,24 @@ proc thetra::frame {layer x1 y1 x2 y2 width} {
 }
 
 # p-tap ring in the substrate or an isolated p-well
-proc thetra::ptapring {x1 y1 x2 y2 {net ""}} {
-    tapring ptap $x1 $y1 $x2 $y2 {} $net
+proc thetra::ptapring {x1 y1 x2 y2 {net ""} {columns {}}} {
+    tapring ptap $x1 $y1 $x2 $y2 $columns $net
 }
 
-# n-tap ring with its n-well, which reaches the given inner edge
-proc thetra::ntapring {x1 y1 x2 y2 {inner ""} {net ""}} {
-    tapring ntap $x1 $y1 $x2 $y2 {} $net
+# n-tap ring in an n-well over all it holds
+proc thetra::ntapring {x1 y1 x2 y2 {net ""} {columns {}}} {
+    tapring ntap $x1 $y1 $x2 $y2 $columns $net
     set grow [rule nwell.ntap]
-    if {$inner eq ""} {
-        rect nwell [expr {$x1 - $grow}] [expr {$y1 - $grow}] [expr {$x2 + $grow}] [expr {$y2 + $grow}]
-    } else {
-        lassign $inner i1 j1 i2 j2
-        set w1 [expr {$x1 - $grow}]; set v1 [expr {$y1 - $grow}]
-        set w2 [expr {$x2 + $grow}]; set v2 [expr {$y2 + $grow}]
-        rect nwell $w1 $v1 $w2 $j1
-        rect nwell $w1 $j2 $w2 $v2
-        rect nwell $w1 $j1 $i1 $j2
-        rect nwell $i2 $j1 $w2 $j2
-    }
+    rect nwell [expr {$x1 - $grow}] [expr {$y1 - $grow}] [expr {$x2 + $grow}] [expr {$y2 + $grow}]
 }
 
 # deep n-well under an n-tap ring on an n-well ring
 # The n-well ring straddles the deep n-well edge by the kit's inner and outer
-# overlaps; the tap ring sits in the middle of it. Returns the inner edge of
-# the n-well ring, inside which the isolated p-well is free.
+# overlaps, and the tap ring sits in the middle of it.
 proc thetra::dnwring {x1 y1 x2 y2 {net ""}} {
     set outside [rule dnwell.nwellout]
     set inside [rule dnwell.nwellin]
     set wellwidth [expr {$outside + $inside}]
-    set tapwidth [tapwidth]
     set d1 [expr {$x1 + $outside}]; set e1 [expr {$y1 + $outside}]
     set d2 [expr {$x2 - $outside}]; set e2 [expr {$y2 - $outside}]
     set least [expr {max([rule dnwell.width] + 2 * $outside, 2 * $wellwidth + [rule nwell.space])}]
@@ -77,17 +65,7 @@ proc thetra::dnwring {x1 y1 x2 y2 {net ""}} {
         error [format "deep n-well ring %g x %g is under its least size %g" [expr {$x2 - $x1}] [expr {$y2 - $y1}] $least]
     }
     rect dnwell $d1 $e1 $d2 $e2
-    set offset [expr {($wellwidth - $tapwidth) / 2.0}]
-    set inner [list [expr {$x1 + $wellwidth}] [expr {$y1 + $wellwidth}] \
-        [expr {$x2 - $wellwidth}] [expr {$y2 - $wellwidth}]]
-    if {$offset < [rule nwell.ntap]} {
-        error "n-well ring is too narrow for its tap"
-    }
+    frame nwell $x1 $y1 $x2 $y2 $wellwidth
+    set offset [expr {($wellwidth - [tapwidth]) / 2.0}]
     tapring ntap [expr {$x1 + $offset}] [expr {$y1 + $offset}] [expr {$x2 - $offset}] [expr {$y2 - $offset}] {} $net
-    lassign $inner i1 j1 i2 j2
-    rect nwell $x1 $y1 $x2 $j1
-    rect nwell $x1 $j2 $x2 $y2
-    rect nwell $x1 $j1 $i1 $j2
-    rect nwell $i2 $j1 $x2 $j2
-    return $inner
 }

@@ -1,6 +1,7 @@
 # row of fingers at one pitch
-# Fingers share their source and drain strips; every strip is contacted up to
-# metal1. Returns the centre and net of every gate and every strip.
+# Fingers share their source and drain strips, and every strip is contacted
+# up to metal1. Returns each gate's centre, net and head, each strip's centre
+# and net, and the right edge of the row.
 proc thetra::row {device x0 y w l gates strips head} {
     if {[llength $strips] != [llength $gates] + 1} {
         error "a row of [llength $gates] gates needs [expr {[llength $gates] + 1}] strips"
@@ -11,8 +12,7 @@ proc thetra::row {device x0 y w l gates strips head} {
     set index 0
     foreach net $gates {
         set x [expr {$x0 + $strip + $index * $pitch}]
-        set finger [finger $device $x $y $w $l $head]
-        lappend placed [list [expr {$x + $l / 2.0}] $net [dict get $finger head]]
+        lappend placed [list [expr {$x + $l / 2.0}] $net [finger $device $x $y $w $l $head]]
         incr index
     }
     set contacts {}
