@@ -79,8 +79,14 @@ Primitives
      - the same in n-tap, in an n-well over all that the ring holds
    * - ``dnwring X1 Y1 X2 Y2 ?NET?``
      - a deep n-well under an n-well ring that overlaps its edge by the kit's inner and outer margins, with an n-tap ring in the middle of the n-well ring; refuses a size under the deep n-well width or with an opening under the n-well spacing
+   * - ``mirror DEVICE W L LC COUNTS ROWS COLUMNS``
+     - a cascode mirror array of branches with the unit counts given as a dictionary, placed point-symmetric on a grid of units, with an end dummy of the mirror's W and L at both ends of every row, in a tap ring with a tap row between the unit rows
 
 A pair's dummies take the pair's source on their outer strip and the rail on their gate, which keeps them off. Each half row ends on drains of one device, so each drain carries the dummies of two half rows. The tap column is there because Magic's latch-up rules in the full style are met only within about 7.5 um of a tap contact.
+
+A mirror unit is one diffusion of four gates, in the order mirror, cascode, cascode, mirror, with the drain in the middle and a source strip at each end. Neighbouring units share their source strips, and the middle node of a unit needs no wire. Each branch has its own drain ``dNAME``, middle node ``xNAME`` and cascode gate ``cNAME``, so a block can drive each cascode from its own booster and reach the folding nodes. The mirror gate ``g`` is common. Units are placed by ``centroid``, which hands out the cell pairs that are point-symmetric about the grid's centre by turns, so every branch has its centroid on the centre. A branch with an odd count takes the centre cell, which needs a grid of odd rows and columns, and at most one branch may be odd.
+
+Each unit row has a band of metal2 tracks below it for the middle nodes and drains, and a band above it for the gates. In both bands the branches pair off in the order given, the first one taking the middle when their number is odd, and the two branches of a pair lie mirrored between rail shields. Odd rows swap the two branches of every pair, because the deeper track of a band has the longer risers. Gate nets leave on metal3 straps on the left and the drain-side nets on the right. A row of gates whose heads would come closer than the kit's poly, li or metal1 spacing is refused, which sets a least length of 0.26 um for a row of equal gates.
 
 Cells
 -----
@@ -103,6 +109,9 @@ Cells
    * - ``dnwring_n_w5l1x2``
      - the same device in an isolated p-well with its own p-tap ring, inside a deep n-well ring
      - ``d g s vpw vdnw``
+   * - ``mirror_n_w1l4c2_1x4x4``
+     - the OTA's NMOS folding sinks with their cascodes and a reference branch, ratio 1:4:4 in a three by three grid, units of two 1/4 mirror and two 1/2 cascode fingers, six end dummies
+     - ``dref da db xref xa xb cref ca cb g vss``
 
 The dummies of a pair appear in its schematic as devices of their own, gate on the rail. Drain, source and gate tracks are metal2. Each drain has two tracks in the channel between the rows, joined by metal1 jumpers at both ends, and the two gate channels stack their tracks in opposite orders. The gate tracks of both rows join on metal3 straps outside the ring, ``ga`` on the left and ``gb`` on the right, each beside a strap of the rail.
 
@@ -132,3 +141,27 @@ The wiring capacitances below come from the pex netlist of ``signoff run signoff
    * - gate to source
      - 6.18
      - 6.23
+
+The mirror's wiring capacitances below come from the pex netlist of the same run on ``mirror_n_w1l4c2_1x4x4``, summed over all other nets.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Branch a (fF)
+     - Branch b (fF)
+   * - drain
+     - 38.89
+     - 38.34
+   * - middle node
+     - 39.10
+     - 39.58
+   * - cascode gate
+     - 42.75
+     - 45.23
+   * - drain to own middle node
+     - 17.09
+     - 16.55
+   * - drain to ``vss``
+     - 4.36
+     - 4.47

@@ -135,7 +135,8 @@ proc thetra::finger {device x y w l {head top}} {
     set cut [rule licon.width]
     set side [rule licon.polyend]
     set gap [expr {$device eq "pfet_01v8" ? [rule pcon.pdiff] : [rule pcon.diff]}]
-    set width [expr {max($l, $cut + 2 * $side)}]
+    set span [headspan $l]
+    set width [expr {2 * [dict get $span poly]}]
     set left [expr {$x + ($l - $width) / 2.0}]
     set right [expr {$left + $width}]
     set cap [rule poly.endcap]
@@ -154,18 +155,36 @@ proc thetra::finger {device x y w l {head top}} {
     } else {
         error "gate head must be top or bottom, not $head"
     }
-    stack poly m1 [expr {$left + $side}] $c1 [expr {$right - $side}] $c2
+    stack poly m1 [expr {$left + $side}] $c1 [expr {$right - $side}] $c2 0
 
-    # a short head needs a longer metal1 pad for the minimum area
-    set across [expr {$cut + 2 * [rule m1.mcon]}]
-    set length [expr {[rule m1.area] / $across}]
-    if {$width - 2 * $side + 2 * [rule m1.mconend] < $length} {
+    set half [dict get $span pad]
+    if {$half > 0} {
         set middle [expr {$x + $l / 2.0}]
-        set half [ongrid [expr {$length / 2.0 + $grid}]]
         rect m1 [expr {$middle - $half}] [expr {$c1 - [rule m1.mcon]}] [expr {$middle + $half}] [expr {$c2 + [rule m1.mcon]}]
     }
 
     return [list [expr {$left + $side}] $c1 [expr {$right - $side}] $c2]
+}
+
+# half widths of a gate head in poly, li and metal1
+# The head's li and metal1 grow along the row even on a short gate, so that
+# they keep clear of the strip contacts beside it. A short head needs a
+# longer metal1 pad for the minimum area, whose half width is returned as
+# pad, or zero where the contact's own metal suffices.
+proc thetra::headspan {l} {
+    variable grid
+    set cut [rule licon.width]
+    set side [rule licon.polyend]
+    set width [expr {max($l, $cut + 2 * $side)}]
+    set across [expr {$cut + 2 * [rule m1.mcon]}]
+    set length [expr {[rule m1.area] / $across}]
+    set pad 0
+    if {$width - 2 * $side + 2 * [rule m1.mconend] < $length} {
+        set pad [ongrid [expr {$length / 2.0 + $grid}]]
+    }
+    set region [expr {$width / 2.0 - $side}]
+    set metal [expr {max($region + [rule m1.mconend], $pad)}]
+    return [dict create poly [expr {$width / 2.0}] li [expr {$region + [rule li.contact]}] metal $metal pad $pad]
 }
 
 # contacted source or drain strip centred on x

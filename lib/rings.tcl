@@ -1,7 +1,7 @@
-# closed tap ring on its outer edge, with optional columns across it
+# closed tap ring on its outer edge, with optional columns or rows across it
 # The side strips stop their contacts short of the corner strips, since
 # contact arrays that merge at a corner break the cut spacing.
-proc thetra::tapring {type x1 y1 x2 y2 {columns {}} {net ""}} {
+proc thetra::tapring {type x1 y1 x2 y2 {columns {}} {net ""} {rows {}}} {
     set width [tapwidth]
     set margin [rule licon.tap]
     set along [expr {$width - 2 * $margin + max([rule licon.space], [rule mcon.space])}]
@@ -9,12 +9,18 @@ proc thetra::tapring {type x1 y1 x2 y2 {columns {}} {net ""}} {
     if {$x2 - $x1 < $least - 1e-9 || $y2 - $y1 < $least - 1e-9} {
         error [format "tap ring %g x %g is under its least size %g" [expr {$x2 - $x1}] [expr {$y2 - $y1}] $least]
     }
+    if {[llength $columns] && [llength $rows]} {
+        error "a tap ring takes columns or rows across it, not both"
+    }
     tap $type $x1 $y1 $x2 [expr {$y1 + $width}]
     tap $type $x1 [expr {$y2 - $width}] $x2 $y2
     tap $type $x1 $y1 [expr {$x1 + $width}] $y2 $along
     tap $type [expr {$x2 - $width}] $y1 $x2 $y2 $along
     foreach x $columns {
         tap $type $x $y1 [expr {$x + $width}] $y2 $along
+    }
+    foreach y $rows {
+        tap $type $x1 $y $x2 [expr {$y + $width}] $along
     }
 
     # li and metal1 frames hide the end overlaps of the strips
@@ -40,13 +46,13 @@ proc thetra::frame {layer x1 y1 x2 y2 width} {
 }
 
 # p-tap ring in the substrate or an isolated p-well
-proc thetra::ptapring {x1 y1 x2 y2 {net ""} {columns {}}} {
-    tapring ptap $x1 $y1 $x2 $y2 $columns $net
+proc thetra::ptapring {x1 y1 x2 y2 {net ""} {columns {}} {rows {}}} {
+    tapring ptap $x1 $y1 $x2 $y2 $columns $net $rows
 }
 
 # n-tap ring in an n-well over all it holds
-proc thetra::ntapring {x1 y1 x2 y2 {net ""} {columns {}}} {
-    tapring ntap $x1 $y1 $x2 $y2 $columns $net
+proc thetra::ntapring {x1 y1 x2 y2 {net ""} {columns {}} {rows {}}} {
+    tapring ntap $x1 $y1 $x2 $y2 $columns $net $rows
     set grow [rule nwell.ntap]
     rect nwell [expr {$x1 - $grow}] [expr {$y1 - $grow}] [expr {$x2 + $grow}] [expr {$y2 + $grow}]
 }

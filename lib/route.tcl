@@ -19,6 +19,11 @@ proc thetra::riser {x from y} {
 # metal3 strap across tracks, with a via2 on each listed track
 proc thetra::strap {x y1 y2 taps} {
     set half [expr {[rule via2.width] / 2.0 + [rule m3.via2]}]
+    set short [expr {[rule m3.area] / (4 * $half) - ($y2 - $y1) / 2.0 - $half}]
+    if {$short > 0} {
+        set y1 [expr {$y1 - [ongrid [expr {$short + 0.005}]]}]
+        set y2 [expr {$y2 + [ongrid [expr {$short + 0.005}]]}]
+    }
     rect m3 [expr {$x - $half}] [expr {$y1 - $half}] [expr {$x + $half}] [expr {$y2 + $half}]
     foreach y $taps {
         via 2 $x $y 0

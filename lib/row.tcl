@@ -1,36 +1,57 @@
-# row of fingers at one pitch
-# Fingers share their source and drain strips, and every strip is contacted
-# up to metal1. Returns each gate's centre, net and head, each strip's centre
-# and net, and the right edge of the row.
+# row of fingers sharing their strips
+# The length is one value for every gate or a list with one per gate. Every
+# strip is contacted up to metal1. Returns each gate's centre, net and head,
+# each strip's centre and net, and the right edge of the row.
 proc thetra::row {device x0 y w l gates strips head} {
     if {[llength $strips] != [llength $gates] + 1} {
         error "a row of [llength $gates] gates needs [expr {[llength $gates] + 1}] strips"
     }
+    set lengths [lengths $l [llength $gates]]
     set strip [expr {[rule licon.width] + 2 * [rule licon.gate]}]
-    set pitch [expr {$l + $strip}]
-    set placed {}
-    set index 0
-    foreach net $gates {
-        set x [expr {$x0 + $strip + $index * $pitch}]
-        lappend placed [list [expr {$x + $l / 2.0}] $net [finger $device $x $y $w $l $head]]
-        incr index
+    foreach left [lrange $lengths 0 end-1] right [lrange $lengths 1 end] {
+        set first [headspan $left]
+        set second [headspan $right]
+        set pitch [expr {($left + $right) / 2.0 + $strip}]
+        foreach {layer space} [list poly [rule poly.space] li [rule li.space] metal [rule m1.space]] {
+            if {$pitch - [dict get $first $layer] - [dict get $second $layer] < $space - 1e-9} {
+                error "gate heads of lengths $left and $right are too close at the strip pitch"
+            }
+        }
     }
+    set placed {}
     set contacts {}
-    set index 0
-    foreach net $strips {
-        set x [expr {$x0 + $strip / 2.0 + $index * $pitch}]
-        sdcontact $device $x $y $w
-        lappend contacts [list $x $net]
-        incr index
+    set x [expr {$x0 + $strip}]
+    foreach net $gates length $lengths {
+        lappend contacts [list [expr {$x - $strip / 2.0}] [lindex $strips [llength $contacts]]]
+        lappend placed [list [expr {$x + $length / 2.0}] $net [finger $device $x $y $w $length $head]]
+        set x [expr {$x + $length + $strip}]
+    }
+    lappend contacts [list [expr {$x - $strip / 2.0}] [lindex $strips end]]
+    foreach contact $contacts {
+        sdcontact $device [lindex $contact 0] $y $w
     }
     return [dict create gates $placed strips $contacts \
         right [expr {$x0 + [rowwidth $l [llength $gates]]}]]
 }
 
+proc thetra::lengths {l gates} {
+    if {[llength $l] == 1} {
+        return [lrepeat $gates $l]
+    }
+    if {[llength $l] != $gates} {
+        error "a row of $gates gates needs one length or $gates, not [llength $l]"
+    }
+    return $l
+}
+
 # width of a row of gates from its first strip to its last
 proc thetra::rowwidth {l gates} {
     set strip [expr {[rule licon.width] + 2 * [rule licon.gate]}]
-    return [expr {$strip + $gates * ($l + $strip)}]
+    set width $strip
+    foreach length [lengths $l $gates] {
+        set width [expr {$width + $length + $strip}]
+    }
+    return $width
 }
 
 # strip nets of a row of paired fingers, drains on the end strips

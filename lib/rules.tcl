@@ -196,6 +196,7 @@ proc thetra::rules::load {kit} {
         m3.via2           surround met3.4                   v2
         m3.width          width    met3.1                   allm3
         m3.space          spacing  met3.2                   allm3
+        m3.area           area     met3.6                   allm3
     } {
         set value($key) [lookup $kind $name {*}$layers]
     }

@@ -43,6 +43,58 @@ namespace eval primitives {
         thetra::dnwring 0 0 4.125 5
     } -returnCodes error -result {deep n-well ring 4.125 x 5 is under its least size 4.13}
 
+    case centroid-mirror {a 1:4:4 mirror on three by three puts the reference in the centre} -body {
+        thetra::centroid {ref 1 a 4 b 4} 3 3
+    } -result {{a b a} {b ref b} {a b a}}
+
+    case centroid-even {two branches of six on a four by three grid are point-symmetric} -body {
+        thetra::centroid {a 6 b 6} 4 3
+    } -result {{a b a} {b a b} {b a b} {a b a}}
+
+    case centroid-fill {units that do not fill the grid are refused} -body {
+        thetra::centroid {ref 1 a 4 b 3} 3 3
+    } -returnCodes error -result {8 units do not fill 3 rows of 3}
+
+    case centroid-odd {two odd branches are refused} -body {
+        thetra::centroid {ref 1 a 3 b 5} 3 3
+    } -returnCodes error -result {branches ref, a, b have odd unit counts; a 3 by 3 grid has room for 1}
+
+    case centroid-odd-even-grid {an odd branch on a grid with no centre cell is refused} -body {
+        thetra::centroid {ref 1 a 5} 2 3
+    } -returnCodes error -result {branches ref, a have odd unit counts; a 2 by 3 grid has room for 0}
+
+    case centroid-count {a branch with no units is refused} -body {
+        thetra::centroid {ref 0 a 4} 2 2
+    } -returnCodes error -result {branch ref needs a whole number of units, not 0}
+
+    case bands-odd {the first of three branches takes the middle of both bands} -body {
+        thetra::bands {ref a b} vss
+    } -result {{vss xa da xref dref db xb vss} {vss ca g cref g cb vss}}
+
+    case bands-even {two pairs of branches lie mirrored} -body {
+        thetra::bands {a b c d} vdd
+    } -result {{vdd xa da xc dc dd xd db xb vdd} {vdd ca cc g cd cb vdd}}
+
+    case mirror-device {a mirror of another device is refused} -body {
+        thetra::mirror nfet_01v8_lvt 1 4 2 {a 2 b 2} 2 2
+    } -returnCodes error -result {a mirror is nfet_01v8 or pfet_01v8, not nfet_01v8_lvt}
+
+    case ring-columns-rows {a ring refuses columns and rows together} -body {
+        thetra::ptapring 0 0 10 10 vss 5 5
+    } -returnCodes error -result {a tap ring takes columns or rows across it, not both}
+
+    case heads-close {gates one grid step too short for their heads at the strip pitch are refused} -body {
+        thetra::row nfet_01v8 0 0 1 {0.26 0.255} {a b} {s d s} top
+    } -returnCodes error -result {gate heads of lengths 0.26 and 0.255 are too close at the strip pitch}
+
+    case mirror-clean {a one-row p mirror at the least gate length of a row is drawn clean} -body {
+        lassign [magic {
+            thetra::build mirror {thetra::mirror pfet_01v8 0.42 0.26 0.26 {a 2 b 2} 1 4} .
+            puts "MIRROR [thetra::drccount]"
+        }] code output
+        list $code [regexp -inline {MIRROR \d+} $output] [regexp -inline {ERROR[^\n]*} $output]
+    } -result {0 {{MIRROR 0}} {}}
+
     case rings-at-least {rings at their least size are drawn clean} -body {
         lassign [magic {
             thetra::build ring {thetra::ptapring 0 0 1.13 1.13 vss} .
