@@ -38,6 +38,9 @@ Kit rules
    * - ``dnwell.nwellin``, ``dnwell.nwellout``
      - nwell.5a, 7
      - 1.03, 0.4
+   * - ``pnp_05v5_W3p40L3p40.amin``, ``.amax``
+     - emitter area window of the device in the extraction section
+     - 11.55, 11.57 (um\ :sup:`2`)
    * - ``nfet_01v8.wmin``, ``nfet_01v8.lmin``
      - device defaults
      - 0.42, 0.15
@@ -73,9 +76,13 @@ Primitives
      - Contents
    * - ``diffpair DEVICE W L FINGERS``
      - a pair in two rows of two halves, ABBA over BAAB on the left and BAAB over ABBA on the right, with common source, one end dummy of the same W and L at each end of every half row, and a tap ring with a tap column between the halves
-   * - ``ptapring X1 Y1 X2 Y2 ?NET? ?COLUMNS?``
-     - a closed p-tap ring contacted to metal1, with optional tap columns across it; refuses a size under which its contacts no longer fit
-   * - ``ntapring X1 Y1 X2 Y2 ?NET? ?COLUMNS?``
+   * - ``pnparray SIDE ?ROLES?``
+     - a 3 x 3 common-centroid array of ``pnp_05v5_W3p40L3p40`` units in a p-tap collector grid, with the assignment given or the default below; refuses an emitter outside the kit's area window or off the grid and an assignment whose QA or QB centroid is off the centre unit
+   * - ``pnpunit X Y SIDE ?TIED?``
+     - one PNP unit centred on X Y, an emitter of SIDE x SIDE contacted to metal1 in a base well with an n-tap ring on metal1, the emitter joined to the ring when TIED
+   * - ``ptapring X1 Y1 X2 Y2 ?NET? ?COLUMNS? ?ROWS?``
+     - a closed p-tap ring contacted to metal1, with optional tap columns and rows across it; refuses a size under which its contacts no longer fit
+   * - ``ntapring X1 Y1 X2 Y2 ?NET? ?COLUMNS? ?ROWS?``
      - the same in n-tap, in an n-well over all that the ring holds
    * - ``dnwring X1 Y1 X2 Y2 ?NET?``
      - a deep n-well under an n-well ring that overlaps its edge by the kit's inner and outer margins, with an n-tap ring in the middle of the n-well ring; refuses a size under the deep n-well width or with an opening under the n-well spacing
@@ -87,6 +94,54 @@ A pair's dummies take the pair's source on their outer strip and the rail on the
 A mirror unit is one diffusion of four gates, in the order mirror, cascode, cascode, mirror, with the drain in the middle and a source strip at each end. Neighbouring units share their source strips, and the middle node of a unit needs no wire. Each branch has its own drain ``dNAME``, middle node ``xNAME`` and cascode gate ``cNAME``, so a block can drive each cascode from its own booster and reach the folding nodes. The mirror gate ``g`` is common. Units are placed by ``centroid``, which hands out the cell pairs that are point-symmetric about the grid's centre by turns, so every branch has its centroid on the centre. A branch with an odd count takes the centre cell, which needs a grid of odd rows and columns, and at most one branch may be odd.
 
 Each unit row has a band of metal2 tracks below it for the middle nodes and drains, and a band above it for the gates. In both bands the branches pair off in the order given, the first one taking the middle when their number is odd, and the two branches of a pair lie mirrored between rail shields. Odd rows swap the two branches of every pair, because the deeper track of a band has the longer risers. Gate nets leave on metal3 straps on the left and the drain-side nets on the right. A row of gates whose heads would come closer than the kit's poly, li or metal1 spacing is refused, which sets a least length of 0.26 um for a row of equal gates.
+
+PNP array
+---------
+
+``pnparray`` places nine units at one pitch, set by the n-well spacing between their base wells. A p-tap strip runs in the middle of every gap and around the array, so each unit has the collector at the same distance on all four sides. The roles come from one list, read row by row from the lower left, which the procedure holds as its default.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Left
+     - Middle
+     - Right
+   * - top
+     - QA
+     - QB
+     - QA
+   * - middle
+     - QB
+     - dummy
+     - QB
+   * - bottom
+     - QA
+     - QB
+     - QA
+
+Every unit has the same four metal2 tracks across it: a base track over the top and the bottom strip of its n-tap ring, the ``ea`` track above the emitter's centre and the ``eb`` track below it. Each emitter takes three vias to the track of its own net, and each ring three vias to each base track, so QA and QB units differ only in which of the two emitter tracks their vias reach. The ``ea`` tracks join on a metal3 strap left of the array and the ``eb`` tracks on one to the right, each with a base strap outside it. The dummy's emitter is joined to its ring on metal1, so it sits at the base potential and carries no current.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Layer
+     - Connects
+   * - ``ea``
+     - metal3
+     - the emitters of the four QA units
+   * - ``eb``
+     - metal3
+     - the emitters of the four QB units
+   * - ``base``
+     - metal3
+     - the n-well bases of all nine units and the dummy's emitter
+   * - ``vss``
+     - metal1
+     - the p-tap collector grid
+
+The sensor ties ``base`` and ``vss`` to ground. The wiring capacitances of ``pnparray_w3p4_3x3`` in the pex netlist of ``signoff run signoff/thetra.toml --only drc,lvs,pex`` are 13.03 fF from ``ea`` to ``base`` and 12.98 fF from ``eb`` to ``base``.
 
 Cells
 -----
@@ -103,6 +158,9 @@ Cells
    * - ``diffpair_n_w5l1x8``
      - an NMOS pair of the same structure in a p-tap ring on ``vss``
      - ``da db ga gb s vss``
+   * - ``pnparray_w3p4_3x3``
+     - the sensor's 3 x 3 array of ``pnp_05v5_W3p40L3p40`` units, four QA, four QB and a dummy with its emitter on the base
+     - ``ea eb base vss``
    * - ``ptapring_n_w5l1x2``
      - an ``nfet_01v8`` of two 5/1 fingers inside a p-tap ring on ``vss``
      - ``d g s vss``

@@ -46,6 +46,7 @@ proc thetra::layers {device} {
         pfet_01v8 {return {gate pfet diff pdiff contact pdc}}
         ptap      {return {diff psd contact psc}}
         ntap      {return {diff nsd contact nsc}}
+        pnp_05v5  {return {diff pdiff contact pdc}}
         default   {error "unknown device $device"}
     }
 }

@@ -1,6 +1,7 @@
-# closed tap ring on its outer edge, with optional columns or rows across it
+# closed tap ring on its outer edge, with optional columns and rows across it
 # The side strips stop their contacts short of the corner strips, since
-# contact arrays that merge at a corner break the cut spacing.
+# contact arrays that merge at a corner break the cut spacing. Rows are drawn
+# in pieces between the side strips and columns for the same reason.
 proc thetra::tapring {type x1 y1 x2 y2 {columns {}} {net ""} {rows {}}} {
     set width [tapwidth]
     set margin [rule licon.tap]
@@ -9,9 +10,6 @@ proc thetra::tapring {type x1 y1 x2 y2 {columns {}} {net ""} {rows {}}} {
     if {$x2 - $x1 < $least - 1e-9 || $y2 - $y1 < $least - 1e-9} {
         error [format "tap ring %g x %g is under its least size %g" [expr {$x2 - $x1}] [expr {$y2 - $y1}] $least]
     }
-    if {[llength $columns] && [llength $rows]} {
-        error "a tap ring takes columns or rows across it, not both"
-    }
     tap $type $x1 $y1 $x2 [expr {$y1 + $width}]
     tap $type $x1 [expr {$y2 - $width}] $x2 $y2
     tap $type $x1 $y1 [expr {$x1 + $width}] $y2 $along
@@ -19,8 +17,11 @@ proc thetra::tapring {type x1 y1 x2 y2 {columns {}} {net ""} {rows {}}} {
     foreach x $columns {
         tap $type $x $y1 [expr {$x + $width}] $y2 $along
     }
+    set edges [lsort -real [concat $x1 $columns [expr {$x2 - $width}]]]
     foreach y $rows {
-        tap $type $x1 $y $x2 [expr {$y + $width}] $along
+        foreach left [lrange $edges 0 end-1] right [lrange $edges 1 end] {
+            tap $type $left $y [expr {$right + $width}] [expr {$y + $width}] $along
+        }
     }
 
     # li and metal1 frames hide the end overlaps of the strips

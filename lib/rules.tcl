@@ -115,6 +115,21 @@ proc thetra::rules::quoted {name} {
     error "rule $name has no quoted figures in the kit's drc section"
 }
 
+# emitter area window of a kit bipolar from the extraction section
+proc thetra::rules::emitter {techfile device} {
+    set text [slurp $techfile "rule file"]
+    set pattern [format {device\s+msubcircuit\s+sky130_fd_pr__%s\s[^\n]*a1>([0-9.]+)\s+a1<([0-9.]+)} $device]
+    set found {}
+    foreach {all low high} [regexp -all -inline $pattern $text] {
+        lappend found [list $low $high]
+    }
+    set found [lsort -unique $found]
+    if {[llength $found] != 1} {
+        error "device $device: [llength $found] emitter area windows in $techfile"
+    }
+    return [lindex $found 0]
+}
+
 # device limits from the kit's magic device defaults
 proc thetra::rules::device {kit device} {
     set script [file join $::env(PDK_ROOT) $kit libs.tech magic $kit.tcl]
@@ -167,6 +182,7 @@ proc thetra::rules::load {kit} {
         licon.gate        spacing  licon.11                 {ndc nfet}
         licon.diff        surround licon.5a                 ndc
         licon.diffend     surround licon.5c                 ndc
+        licon.pdiffend    surround licon.5c                 pdc
         licon.tap         surround licon.7                  psc
         licon.poly        surround licon.8                  pc
         licon.polyend     surround licon.8a                 pc
@@ -201,6 +217,9 @@ proc thetra::rules::load {kit} {
         set value($key) [lookup $kind $name {*}$layers]
     }
     lassign [quoted {nwell.5a, 7}] value(dnwell.nwellout) value(dnwell.nwellin)
+    foreach device {pnp_05v5_W3p40L3p40} {
+        lassign [emitter $techfile $device] value($device.amin) value($device.amax)
+    }
     foreach device {nfet_01v8 pfet_01v8} {
         set defaults [device $kit $device]
         foreach limit {wmin lmin} {

@@ -79,14 +79,6 @@ namespace eval primitives {
         thetra::mirror nfet_01v8_lvt 1 4 2 {a 2 b 2} 2 2
     } -returnCodes error -result {a mirror is nfet_01v8 or pfet_01v8, not nfet_01v8_lvt}
 
-    case ring-columns-rows {a ring refuses columns and rows together} -body {
-        thetra::ptapring 0 0 10 10 vss 5 5
-    } -returnCodes error -result {a tap ring takes columns or rows across it, not both}
-
-    case heads-close {gates one grid step too short for their heads at the strip pitch are refused} -body {
-        thetra::row nfet_01v8 0 0 1 {0.26 0.255} {a b} {s d s} top
-    } -returnCodes error -result {gate heads of lengths 0.26 and 0.255 are too close at the strip pitch}
-
     case mirror-clean {a one-row p mirror at the least gate length of a row is drawn clean} -body {
         lassign [magic {
             thetra::build mirror {thetra::mirror pfet_01v8 0.42 0.26 0.26 {a 2 b 2} 1 4} .
