@@ -21,8 +21,15 @@ build/mag/%.mag: layout/%.tcl $(LIBRARY)
 	@mkdir -p build/log
 	THETRA_SCRIPT=$< $(MAGIC) lib/batch.tcl </dev/null >build/log/$*.log 2>&1 || { cat build/log/$*.log; exit 1; }
 
-test:
+# The switch test reads the model header and figure of this run. A failed
+# run is left for the test to report.
+ROUTE := build/signoff/thetra.sim.tgate_ron/spec/tgate_ron/ss_m40/run.log
+
+test: $(ROUTE)
 	tclsh tests/all.tcl
+
+$(ROUTE): benches/tgate_ron.sp $(wildcard spice/tgate_*.spice) $(CONFIG)
+	-signoff sim $(CONFIG) tgate_ron --corner ss_m40 --schematic
 
 signoff: layout
 	signoff run $(CONFIG); status=$$?; \

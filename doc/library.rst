@@ -88,6 +88,8 @@ Primitives
      - a deep n-well under an n-well ring that overlaps its edge by the kit's inner and outer margins, with an n-tap ring in the middle of the n-well ring; refuses a size under the deep n-well width or with an opening under the n-well spacing
    * - ``mirror DEVICE W L LC COUNTS ROWS COLUMNS``
      - a cascode mirror array of branches with the unit counts given as a dictionary, placed point-symmetric on a grid of units, with an end dummy of the mirror's W and L at both ends of every row, in a tap ring with a tap row between the unit rows
+   * - ``tgate W L FINGERS``
+     - a CMOS transmission gate of FINGERS fingers of W and L per device, with a dummy of FINGERS/2 fingers of the same W and L on its ``b`` side, a p-tap strip below and an n-tap strip above in place of a ring; refuses an odd finger count, a dummy under the kit's minimum width, a length under the kit's minimum and sizes off the 5 nm grid
 
 A pair's dummies take the pair's source on their outer strip and the rail on their gate, which keeps them off. Each half row ends on drains of one device, so each drain carries the dummies of two half rows. The tap column is there because Magic's latch-up rules in the full style are met only within about 7.5 um of a tap contact.
 
@@ -170,6 +172,12 @@ Cells
    * - ``mirror_n_w1l4c2_1x4x4``
      - the OTA's NMOS folding sinks with their cascodes and a reference branch, ratio 1:4:4 in a three by three grid, units of two 1/4 mirror and two 1/2 cascode fingers, six end dummies
      - ``dref da db xref xa xb cref ca cb g vss``
+   * - ``tgate_w10l0p15x2``
+     - the driven-node switch, two fingers of 10/0.15 per device, dummies of one finger
+     - ``a b on off vdd vss``
+   * - ``tgate_w0p42l0p3x2``
+     - the summing-node switch, two fingers of 0.42/0.3 per device, dummies of one finger
+     - ``a b on off vdd vss``
 
 The dummies of a pair appear in its schematic as devices of their own, gate on the rail. Drain, source and gate tracks are metal2. Each drain has two tracks in the channel between the rows, joined by metal1 jumpers at both ends, and the two gate channels stack their tracks in opposite orders. The gate tracks of both rows join on metal3 straps outside the ring, ``ga`` on the left and ``gb`` on the right, each beside a strap of the rail.
 
@@ -223,3 +231,65 @@ The mirror's wiring capacitances below come from the pex netlist of the same run
    * - drain to ``vss``
      - 4.36
      - 4.47
+
+Transmission gate
+-----------------
+
+A switch is a CMOS transmission gate. The NMOS and the PMOS each have an even number of fingers with ``a`` on the end strips and ``b`` on the inner ones. Beside each device lies a dummy of half as many fingers of the same W and L, so its width is exactly half the switch's, with every strip on ``b``. The NMOS dummy takes ``off`` and the PMOS dummy takes ``on``, so each dummy is clocked in antiphase to its device and takes up the channel charge that the device releases towards ``b``. A cell is named ``tgate_wWlLxN`` for fingers of width W and length L, N fingers per device and N/2 per dummy, with ``p`` for the decimal point.
+
+The NMOS rows sit over a p-tap strip and the PMOS rows under an n-tap strip in their n-well. The cell has no ring, since a block puts its own taps around its switches, but these two strips let the cell pass LVS alone. Gate heads face the two gate tracks between the rows, and neighbouring heads of one device join in poly, li and metal1. The PMOS dummy stands further right than the NMOS dummy, because both dummy gates cross the gate tracks to reach the other device's gate net. The source and drain tracks of both devices join on two metal3 straps, ``a`` on the left and ``b`` on the right.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Layer
+     - Connects
+   * - ``a``
+     - metal3
+     - the driving side of the switch
+   * - ``b``
+     - metal3
+     - the dummy side: the summing node for a summing-node switch, the capacitor plate for a driven-node switch
+   * - ``on``
+     - metal2
+     - NMOS gates and PMOS dummy gates; high closes the switch
+   * - ``off``
+     - metal2
+     - PMOS gates and NMOS dummy gates; the complement of ``on``
+   * - ``vdd``
+     - metal1
+     - n-tap and PMOS bodies
+   * - ``vss``
+     - metal1
+     - p-tap and NMOS bodies
+
+The on-resistance of a transmission gate peaks inside the range of 0.8 V to 1.1 V, where neither device has much overdrive, so the driven-node switch is sized for its peak at ss_m40 rather than for the ends of the range. Two fingers of 10 um of ``nfet_01v8`` and ``pfet_01v8`` hold that peak under the 10 kOhm target. Low-threshold devices are not used. The kit has no ``pfet_01v8_lvt`` model at L = 0.15 um, and the standard devices meet the target at a width whose gate capacitance is small beside the 1.5 pF that the switch drives.
+
+The summing-node switch conducts through its NMOS at ``vcmi`` = 0.3 V, where the PMOS is off. At the kit's minimum finger width of 0.42 um and L = 0.3 um its on-resistance is about a quarter of the driven-node target at both corners below. It is therefore kept at the smallest size, which also keeps its charge injection and its leakage at 125 C into the summing node smallest. The PMOS has the same size, so the dummies stay one finger each.
+
+The figures below come from ``signoff sim signoff/thetra.toml tgate_ron --corner ss_m40`` and ``--corner tt_27`` on the extracted netlists. The two switch cells are extracted with wiring resistance. Against the same runs with ``--schematic``, it adds 25 to 55 Ohm to the driven-node switch and about 0.35 kOhm to the summing-node switch. The bench ``benches/tgate_ron.sp`` holds ``a`` at each level, drives 100 nA into ``b`` and divides the voltage across the switch by it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ss_m40 (kOhm)
+     - tt_27 (kOhm)
+   * - driven-node switch at 0.8 V, ``ron_0v80_kohm``
+     - 0.27
+     - 0.19
+   * - driven-node switch at 0.95 V, ``ron_0v95_kohm``
+     - 2.88
+     - 0.59
+   * - driven-node switch at 1.1 V, ``ron_1v10_kohm``
+     - 3.20
+     - 0.73
+   * - driven-node switch, peak from 0.8 V to 1.1 V, ``ron_max_kohm``
+     - 8.58 at 1.02 V
+     - 0.86 at 1.03 V
+   * - summing-node switch at 0.3 V, ``ron_summing_0v30_kohm``
+     - 2.48
+     - 2.68
+
+``make test`` runs the bench on the schematic at ss_m40 and checks its 0.95 V figure against two other routes, each within 5 %. One is the slope of the current over 2 mV across the switch, the other is 1/(gds_n + gds_p) from the operating point at zero drain-source voltage. It also checks the peak against the 10 kOhm target. The bench runs only under ``signoff sim``, since no row of the specification uses it.

@@ -1,6 +1,7 @@
 # row of fingers sharing their strips
 # The length is one value for every gate or a list with one per gate. Every
-# strip is contacted up to metal1. Returns each gate's centre, net and head,
+# strip is contacted up to metal1. Neighbouring heads closer than the kit's
+# spacing are joined when their gates share a net and refused otherwise. Returns each gate's centre, net and head,
 # each strip's centre and net, and the right edge of the row.
 proc thetra::row {device x0 y w l gates strips head} {
     if {[llength $strips] != [llength $gates] + 1} {
@@ -8,15 +9,22 @@ proc thetra::row {device x0 y w l gates strips head} {
     }
     set lengths [lengths $l [llength $gates]]
     set strip [expr {[rule licon.width] + 2 * [rule licon.gate]}]
-    foreach left [lrange $lengths 0 end-1] right [lrange $lengths 1 end] {
+    set bridges {}
+    foreach left [lrange $lengths 0 end-1] right [lrange $lengths 1 end] \
+            one [lrange $gates 0 end-1] two [lrange $gates 1 end] {
         set first [headspan $left]
         set second [headspan $right]
         set pitch [expr {($left + $right) / 2.0 + $strip}]
+        set close 0
         foreach {layer space} [list poly [rule poly.space] li [rule li.space] metal [rule m1.space]] {
             if {$pitch - [dict get $first $layer] - [dict get $second $layer] < $space - 1e-9} {
-                error "gate heads of lengths $left and $right are too close at the strip pitch"
+                set close 1
             }
         }
+        if {$close && $one ne $two} {
+            error "gate heads of lengths $left and $right are too close at the strip pitch"
+        }
+        lappend bridges $close
     }
     set placed {}
     set contacts {}
@@ -27,6 +35,16 @@ proc thetra::row {device x0 y w l gates strips head} {
         set x [expr {$x + $length + $strip}]
     }
     lappend contacts [list [expr {$x - $strip / 2.0}] [lindex $strips end]]
+
+    # heads of one net that stand too close are joined into one
+    foreach first [lrange $placed 0 end-1] second [lrange $placed 1 end] close $bridges {
+        if {!$close} continue
+        lassign [lindex $first 2] x1 c1 unused c2
+        set x2 [lindex $second 2 2]
+        rect poly $x1 [expr {$c1 - [rule licon.poly]}] $x2 [expr {$c2 + [rule licon.poly]}]
+        rect li $x1 $c1 $x2 $c2
+        rect m1 $x1 [expr {$c1 - [rule m1.mcon]}] $x2 [expr {$c2 + [rule m1.mcon]}]
+    }
     foreach contact $contacts {
         sdcontact $device [lindex $contact 0] $y $w
     }

@@ -20,6 +20,7 @@ The last line of `signoff` is its verdict. Only `SIGNOFF PASS` means signed off.
 | `lib/` | the Magic Tcl package `thetra`: kit rules, leaf cells, primitives, routing helpers |
 | `layout/` | one script per cell, each building the cell from `lib/` |
 | `spice/` | hand-written schematic netlists, one per cell |
+| `benches/` | ngspice decks that `signoff sim` runs on the extracted cells |
 | `signoff/` | the `signoff` configuration, the locked specification and the pending list |
 | `tests/` | the project's tests (`tests/all.tcl`) and the inputs they write |
 | `doc/` | the reference manual and the design review |
