@@ -293,3 +293,100 @@ The figures below come from ``signoff sim signoff/thetra.toml tgate_ron --corner
      - 2.68
 
 ``make test`` runs the bench on the schematic at ss_m40 and checks its 0.95 V figure against two other routes, each within 5 %. One is the slope of the current over 2 mV across the switch, the other is 1/(gds_n + gds_p) from the operating point at zero drain-source voltage. It also checks the peak against the 10 kOhm target. The bench runs only under ``signoff sim``, since no row of the specification uses it.
+
+Model helpers
+-------------
+
+Capacitor values
+~~~~~~~~~~~~~~~~
+
+``model/capacitors.tcl`` reads the capacitors of an extracted netlist for the behavioural loop. It is plain Tcl and runs in ``tclsh``.
+
+.. code-block:: tcl
+
+   source model/capacitors.tcl
+   set values [capacitors::values $netlist {C1p {sump c1p_bottom} C1n {sumn c1n_bottom}} \
+       -header $header -folder $folder]
+
+Each capacitor is named with its top net and its bottom net. The result is a dict from each name to its capacitance in farads. ``capacitors::measure`` takes the same arguments and returns, for each name, a dict of ``value``, ``mim`` (the MiM devices), ``wiring`` (the extracted capacitors) and ``units`` (the MiM devices, each counted ``m`` times).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Option
+     - Default
+     - Meaning
+   * - ``-header FILE``
+     - ``$SIGNOFF_HEADER``
+     - the model header of the run, which sets the corner
+   * - ``-folder DIR``
+     - ``$SIGNOFF_DIR/capacitors``
+     - where the ngspice deck and its log are written
+   * - ``-cell NAME``
+     - the only subcircuit
+     - the subcircuit to read when the netlist holds more than one
+
+The netlist is flat, as ``signoff extract`` and Magic's ``ext2spice`` write it, with or without a ``.subckt`` around it. A capacitor's value is the sum of its ``sky130_fd_pr__cap_mim_m3_1`` devices from the top net to the bottom net, and of the extracted capacitors between the two nets in either order. Only ``m`` multiplies a device, as in simulation, and an ``mf`` that differs from ``m`` is refused. Net names are compared without regard to case.
+
+The MiM values come from the kit's model through the header, not from a formula in the reader. One ngspice run, on one thread, instantiates each distinct width and length once and prints the capacitance of the model's inner capacitor ``c1``. With mismatch switched on in the header, each size takes one draw.
+
+The reader stops with an error, and never returns a value, when the netlist is missing or empty, when a line, a value or a parameter cannot be read, when a listed capacitor has no MiM device from its top net to its bottom net, when a device has its plates reversed, when another capacitor device or a negative extracted capacitance sits between the two nets, when the netlist instantiates its own subcircuits, and when the header is missing, ngspice is not on the ``PATH``, ngspice fails or it prints no value for a size.
+
+From the command line, the reader prints each capacitor with its parts.
+
+.. code-block:: sh
+
+   tclsh model/capacitors.tcl ?-header FILE? ?-folder DIR? ?-cell NAME? NETLIST NAME TOP BOTTOM ?NAME TOP BOTTOM ...?
+
+Unit value
+~~~~~~~~~~
+
+Case ``mim-area`` of ``tests/capacitors.test`` draws one 11.0 x 11.0 um unit, with metal3 around the MiM layer by the kit's margin and one MiM contact region under metal4, checks it clean in Magic's full rules, extracts it with ``ext2spice`` and reads it with the kit's model library at tt. The case passes when the value read is within 5 % of 2 fF/um² x (w + 0.15 um)(l + 0.15 um) = 248.6 fF. The case leaves the netlist in ``build/mimunit.spice``, and the figures below were read from it after ``make test`` with
+
+.. code-block:: sh
+
+   printf '.lib %s/sky130A/libs.tech/ngspice/sky130.lib.spice tt\n' $PDK_ROOT > build/library_tt.spice
+   tclsh model/capacitors.tcl -header build/library_tt.spice -folder build/capacitors build/mimunit.spice Cu top bottom
+
+and the same with the library sections ``hh`` and ``ll``. The kit's ``ss`` and ``ff`` sections keep typical capacitors, so the capacitor corners of the library are ``hh`` and ``ll``. The headers that ``signoff sim`` writes take the kit's continuous models instead, whose MiM model has no perimeter term. The last three rows were read with the headers that ``signoff sim`` wrote at tt_27, ss_27 and ff_27 for a probe bench in a configuration outside the project, since the project has no bench yet. These corners carry typical, high and low capacitors.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Header
+     - MiM (fF)
+     - Wiring (fF)
+     - Total (fF)
+     - Total against 248.6 fF
+   * - kit library, ``tt``
+     - 249.24
+     - 10.57
+     - 259.81
+     - +4.5 %
+   * - kit library, ``hh``
+     - 281.80
+     - 10.57
+     - 292.37
+     - +17.6 %
+   * - kit library, ``ll``
+     - 217.26
+     - 10.57
+     - 227.83
+     - -8.4 %
+   * - ``signoff sim``, tt_27
+     - 248.65
+     - 10.57
+     - 259.21
+     - +4.3 %
+   * - ``signoff sim``, ss_27
+     - 281.98
+     - 10.57
+     - 292.55
+     - +17.7 %
+   * - ``signoff sim``, ff_27
+     - 217.54
+     - 10.57
+     - 228.11
+     - -8.3 %
+
+The wiring term is the capacitance that Magic's extraction adds between the metal4 and the metal3 of the two plates, beside the MiM device. It does not change with the corner, and it takes 4.2 % of the 5 % that the case allows at tt.

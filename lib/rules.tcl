@@ -213,6 +213,9 @@ proc thetra::rules::load {kit} {
         m3.width          width    met3.1                   allm3
         m3.space          spacing  met3.2                   allm3
         m3.area           area     met3.6                   allm3
+        m3.mim            surround capm.3                   mimcap
+        mim.mimcc         surround {capm.4 - via3.4}        mimcc
+        m4.mimcc          surround {met4.3 - via3.4}        mimcc
     } {
         set value($key) [lookup $kind $name {*}$layers]
     }

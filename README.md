@@ -21,6 +21,7 @@ The last line of `signoff` is its verdict. Only `SIGNOFF PASS` means signed off.
 | `layout/` | one script per cell, each building the cell from `lib/` |
 | `spice/` | hand-written schematic netlists, one per cell |
 | `benches/` | ngspice decks that `signoff sim` runs on the extracted cells |
+| `model/` | Tcl models that the benches' scripts run, such as the reader of capacitor values |
 | `signoff/` | the `signoff` configuration, the locked specification and the pending list |
 | `tests/` | the project's tests (`tests/all.tcl`) and the inputs they write |
 | `doc/` | the reference manual and the design review |
