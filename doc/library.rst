@@ -38,6 +38,9 @@ Kit rules
    * - ``dnwell.nwellin``, ``dnwell.nwellout``
      - nwell.5a, 7
      - 1.03, 0.4
+   * - ``capm.m3space``
+     - capm.11
+     - 1.34
    * - ``pnp_05v5_W3p40L3p40.amin``, ``.amax``
      - emitter area window of the device in the extraction section
      - 11.55, 11.57 (um\ :sup:`2`)
@@ -64,7 +67,9 @@ Leaf cells
    * - ``stack BOTTOM TOP X1 Y1 X2 Y2``
      - a contact region from diffusion, tap or poly up to li or metal1
    * - ``via LEVEL X Y``
-     - a via1 or via2 with its metal ends
+     - a via1, via2 or via3 with its metal ends
+   * - ``mimunit X Y SIDE``
+     - one MiM unit, a square capm of side SIDE with its lower left corner at X Y on a metal3 plate, contacted over its whole area by mimcc to a metal4 patch; refuses SIDE under the kit's minimum and off the 5 nm grid
 
 Primitives
 ----------
@@ -88,96 +93,15 @@ Primitives
      - a deep n-well under an n-well ring that overlaps its edge by the kit's inner and outer margins, with an n-tap ring in the middle of the n-well ring; refuses a size under the deep n-well width or with an opening under the n-well spacing
    * - ``mirror DEVICE W L LC COUNTS ROWS COLUMNS``
      - a cascode mirror array of branches with the unit counts given as a dictionary, placed point-symmetric on a grid of units, with an end dummy of the mirror's W and L at both ends of every row, in a tap ring with a tap row between the unit rows
+   * - ``mimarray TABLE SIDE ROWS COLUMNS``
+     - MiM units of side SIDE placed by an assignment table of ROWS x COLUMNS units inside a ring of dummy units, each plate routed to its own port; refuses a table of another size, an odd number of columns, a capacitor off the centre and an n side that is not the mirror image of the p side
    * - ``tgate W L FINGERS``
      - a CMOS transmission gate of FINGERS fingers of W and L per device, with a dummy of FINGERS/2 fingers of the same W and L on its ``b`` side, a p-tap strip below and an n-tap strip above in place of a ring; refuses an odd finger count, a dummy under the kit's minimum width, a length under the kit's minimum and sizes off the 5 nm grid
 
+Differential pair
+-----------------
+
 A pair's dummies take the pair's source on their outer strip and the rail on their gate, which keeps them off. Each half row ends on drains of one device, so each drain carries the dummies of two half rows. The tap column is there because Magic's latch-up rules in the full style are met only within about 7.5 um of a tap contact.
-
-A mirror unit is one diffusion of four gates, in the order mirror, cascode, cascode, mirror, with the drain in the middle and a source strip at each end. Neighbouring units share their source strips, and the middle node of a unit needs no wire. Each branch has its own drain ``dNAME``, middle node ``xNAME`` and cascode gate ``cNAME``, so a block can drive each cascode from its own booster and reach the folding nodes. The mirror gate ``g`` is common. Units are placed by ``centroid``, which hands out the cell pairs that are point-symmetric about the grid's centre by turns, so every branch has its centroid on the centre. A branch with an odd count takes the centre cell, which needs a grid of odd rows and columns, and at most one branch may be odd.
-
-Each unit row has a band of metal2 tracks below it for the middle nodes and drains, and a band above it for the gates. In both bands the branches pair off in the order given, the first one taking the middle when their number is odd, and the two branches of a pair lie mirrored between rail shields. Odd rows swap the two branches of every pair, because the deeper track of a band has the longer risers. Gate nets leave on metal3 straps on the left and the drain-side nets on the right. A row of gates whose heads would come closer than the kit's poly, li or metal1 spacing is refused, which sets a least length of 0.26 um for a row of equal gates.
-
-PNP array
----------
-
-``pnparray`` places nine units at one pitch, set by the n-well spacing between their base wells. A p-tap strip runs in the middle of every gap and around the array, so each unit has the collector at the same distance on all four sides. The roles come from one list, read row by row from the lower left, which the procedure holds as its default.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Row
-     - Left
-     - Middle
-     - Right
-   * - top
-     - QA
-     - QB
-     - QA
-   * - middle
-     - QB
-     - dummy
-     - QB
-   * - bottom
-     - QA
-     - QB
-     - QA
-
-Every unit has the same four metal2 tracks across it: a base track over the top and the bottom strip of its n-tap ring, the ``ea`` track above the emitter's centre and the ``eb`` track below it. Each emitter takes three vias to the track of its own net, and each ring three vias to each base track, so QA and QB units differ only in which of the two emitter tracks their vias reach. The ``ea`` tracks join on a metal3 strap left of the array and the ``eb`` tracks on one to the right, each with a base strap outside it. The dummy's emitter is joined to its ring on metal1, so it sits at the base potential and carries no current.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Port
-     - Layer
-     - Connects
-   * - ``ea``
-     - metal3
-     - the emitters of the four QA units
-   * - ``eb``
-     - metal3
-     - the emitters of the four QB units
-   * - ``base``
-     - metal3
-     - the n-well bases of all nine units and the dummy's emitter
-   * - ``vss``
-     - metal1
-     - the p-tap collector grid
-
-The sensor ties ``base`` and ``vss`` to ground. The wiring capacitances of ``pnparray_w3p4_3x3`` in the pex netlist of ``signoff run signoff/thetra.toml --only drc,lvs,pex`` are 13.03 fF from ``ea`` to ``base`` and 12.98 fF from ``eb`` to ``base``.
-
-Cells
------
-
-.. list-table::
-   :header-rows: 1
-
-   * - Cell
-     - Contents
-     - Ports
-   * - ``diffpair_p_w5l1x8``
-     - the OTA's PMOS input pair, 8 fingers of 5/1 per device, in its own n-well tied to the common source by the n-tap ring
-     - ``da db ga gb s vdd``
-   * - ``diffpair_n_w5l1x8``
-     - an NMOS pair of the same structure in a p-tap ring on ``vss``
-     - ``da db ga gb s vss``
-   * - ``pnparray_w3p4_3x3``
-     - the sensor's 3 x 3 array of ``pnp_05v5_W3p40L3p40`` units, four QA, four QB and a dummy with its emitter on the base
-     - ``ea eb base vss``
-   * - ``ptapring_n_w5l1x2``
-     - an ``nfet_01v8`` of two 5/1 fingers inside a p-tap ring on ``vss``
-     - ``d g s vss``
-   * - ``dnwring_n_w5l1x2``
-     - the same device in an isolated p-well with its own p-tap ring, inside a deep n-well ring
-     - ``d g s vpw vdnw``
-   * - ``mirror_n_w1l4c2_1x4x4``
-     - the OTA's NMOS folding sinks with their cascodes and a reference branch, ratio 1:4:4 in a three by three grid, units of two 1/4 mirror and two 1/2 cascode fingers, six end dummies
-     - ``dref da db xref xa xb cref ca cb g vss``
-   * - ``tgate_w10l0p15x2``
-     - the driven-node switch, two fingers of 10/0.15 per device, dummies of one finger
-     - ``a b on off vdd vss``
-   * - ``tgate_w0p42l0p3x2``
-     - the summing-node switch, two fingers of 0.42/0.3 per device, dummies of one finger
-     - ``a b on off vdd vss``
 
 The dummies of a pair appear in its schematic as devices of their own, gate on the rail. Drain, source and gate tracks are metal2. Each drain has two tracks in the channel between the rows, joined by metal1 jumpers at both ends, and the two gate channels stack their tracks in opposite orders. The gate tracks of both rows join on metal3 straps outside the ring, ``ga`` on the left and ``gb`` on the right, each beside a strap of the rail.
 
@@ -208,7 +132,14 @@ The wiring capacitances below come from the pex netlist of ``signoff run signoff
      - 6.18
      - 6.23
 
-The mirror's wiring capacitances below come from the pex netlist of the same run on ``mirror_n_w1l4c2_1x4x4``, summed over all other nets.
+Cascode mirror
+--------------
+
+A mirror unit is one diffusion of four gates, in the order mirror, cascode, cascode, mirror, with the drain in the middle and a source strip at each end. Neighbouring units share their source strips, and the middle node of a unit needs no wire. Each branch has its own drain ``dNAME``, middle node ``xNAME`` and cascode gate ``cNAME``, so a block can drive each cascode from its own booster and reach the folding nodes. The mirror gate ``g`` is common. Units are placed by ``centroid``, which hands out the cell pairs that are point-symmetric about the grid's centre by turns, so every branch has its centroid on the centre. A branch with an odd count takes the centre cell, which needs a grid of odd rows and columns, and at most one branch may be odd.
+
+Each unit row has a band of metal2 tracks below it for the middle nodes and drains, and a band above it for the gates. In both bands the branches pair off in the order given, the first one taking the middle when their number is odd, and the two branches of a pair lie mirrored between rail shields. Odd rows swap the two branches of every pair, because the deeper track of a band has the longer risers. Gate nets leave on metal3 straps on the left and the drain-side nets on the right. A row of gates whose heads would come closer than the kit's poly, li or metal1 spacing is refused, which sets a least length of 0.26 um for a row of equal gates.
+
+The mirror's wiring capacitances below come from the pex netlist of ``signoff run signoff/thetra.toml --only pex`` on ``mirror_n_w1l4c2_1x4x4``, summed over all other nets.
 
 .. list-table::
    :header-rows: 1
@@ -293,6 +224,269 @@ The figures below come from ``signoff sim signoff/thetra.toml tgate_ron --corner
      - 2.68
 
 ``make test`` runs the bench on the schematic at ss_m40 and checks its 0.95 V figure against two other routes, each within 5 %. One is the slope of the current over 2 mV across the switch, the other is 1/(gds_n + gds_p) from the operating point at zero drain-source voltage. It also checks the peak against the 10 kOhm target. The bench runs only under ``signoff sim``, since no row of the specification uses it.
+
+MiM array
+---------
+
+``mimarray_w11_5x8`` holds the converter's four capacitors of both sides in one common-centroid array. The unit is Cu = 0.25 pF, a ``sky130_fd_pr__cap_mim_m3_1`` of w = l = 11 um, so C1, C2 and C4 are 6 units (1.5 pF) and C3 is 2 units (0.5 pF) on each side. Every top plate, the capm reached from metal4, is a port of its own, and so is every bottom plate, the metal3 under it. The 30 dummy units of the outer ring have both plates on ``vss``.
+
+Assignment
+~~~~~~~~~~
+
+The layout and the neighbour report read one assignment table, ``layout/mimarray_w11_5x8.txt``. It holds one line per row of units, top row first, and one net name per unit, with the ring written out as ``dummy``.
+
+===  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====
+Row  1      2      3      4      5      6      7      8      9      10
+===  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====
+1    dummy  dummy  dummy  dummy  dummy  dummy  dummy  dummy  dummy  dummy
+2    dummy  c1p    c3p    c2p    c4p    c4n    c2n    c3n    c1n    dummy
+3    dummy  c1n    c2p    c4p    c1n    c1p    c4n    c2n    c1p    dummy
+4    dummy  c2n    c4n    c2n    c4n    c4p    c2p    c4p    c2p    dummy
+5    dummy  c1p    c2p    c4p    c1p    c1n    c4n    c2n    c1n    dummy
+6    dummy  c1n    c3n    c2n    c4n    c4p    c2p    c3p    c1p    dummy
+7    dummy  dummy  dummy  dummy  dummy  dummy  dummy  dummy  dummy  dummy
+===  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====
+
+The unit centroid of every capacitor lies at the array centre, in row 4 between columns 5 and 6. The n side is the mirror image of the p side about the vertical centre line, so both sides of a capacitor see the same neighbours and the same wiring. On each side, C3's two units lie diagonally opposite each other about the centre, in the top and bottom inner rows. Placing the n side as the image of the p side under a half turn is not possible, because C3's two units would then have to belong to both sides.
+
+``thetra::mimtable::load FILE`` reads a table in Magic or in plain ``tclsh``. It refuses a file that cannot be read, rows of unequal length, a name other than ``c1p`` to ``c4n`` and ``dummy``, a capacitor on the ring or a dummy inside it, and a side of a capacitor that does not hold its number of units. ``thetra::mimtable::centroids`` returns each capacitor's centroid offset from the centre in pitches, ``worst`` picks the one furthest off, and ``centred`` stops with that capacitor and its offset. ``mimarray`` refuses a table that fails any of these.
+
+Routing
+~~~~~~~
+
+All units sit at one pitch in each direction, 17.1 um across and 14.05 um down for this table, so the centroids in the table are the centroids on silicon. The pitches follow from the most tracks that any channel of the table needs. A unit in the left half takes its top plate to the vertical channel on its left, a unit in the right half to the channel on its right, and the central channel stays empty. The top plate leaves the unit on a metal4 tab and drops by via3 onto a metal3 track that rises to a metal4 bus above the array. Each bottom plate drops a metal3 tab into the channel below the unit and lands by via2 on a metal2 track, which runs out to a metal3 bus beside the array on the unit's side. A metal2 bus below the array joins the left and right buses of a net. No wire crosses a unit, C4's included.
+
+Metal3 tracks keep the 1.34 um of capm.11 from every capm, which sets the width of the vertical channels. Two metal3 shields on ``vss`` flank the tracks of every used vertical channel and tie to the dummy ring at both ends, so the top tracks, which pass the bottom plates of other capacitors, couple to ground instead. They cost two track pitches, 1.24 um, of the pitch across.
+
+Each dummy shorts its top plate to its bottom plate by a via3 on its outer side, and metal4 joins the dummies around the ring. The routing is the mirror image of itself with p and n exchanged, except for the order of the buses above and below the array.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Layer
+     - Edge
+     - Connects
+   * - ``c1p_top`` to ``c4p_top``
+     - metal4
+     - left, above the array
+     - the top plates of the p side
+   * - ``c1n_top`` to ``c4n_top``
+     - metal4
+     - right, above the array
+     - the top plates of the n side
+   * - ``c1p_bottom`` to ``c4p_bottom``
+     - metal3
+     - bottom, left of the array
+     - the bottom plates of the p side
+   * - ``c1n_bottom`` to ``c4n_bottom``
+     - metal3
+     - bottom, right of the array
+     - the bottom plates of the n side
+   * - ``vss``
+     - metal4
+     - bottom, at the centre
+     - both plates of the dummies
+
+The cell is 177.1 x 106.0 um, 18,771 um\ :sup:`2` as ``signoff run signoff/thetra.toml --only drc,lvs,pex`` reports it.
+
+Extracted wiring
+~~~~~~~~~~~~~~~~
+
+The capacitances below are the sums of the wiring capacitors in the pex netlist of the same run, whose total is 1584 fF. Magic reports between each unit's metal4 patch and its own metal3 plate about 10.7 fF besides the device, because its extraction does not let the capm, which is on the top plate's net, shield metal4 from metal3. That adds about 4 % to every unit alike and leaves the ratios of the capacitors as they are.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Coupling (fF)
+     - C1p
+     - C1n
+     - C2p
+     - C2n
+     - C3p
+     - C3n
+     - C4p
+     - C4n
+   * - top to own bottom, besides the devices
+     - 63.93
+     - 63.93
+     - 63.96
+     - 63.96
+     - 21.28
+     - 21.28
+     - 64.00
+     - 64.00
+   * - top to other bottoms
+     - 1.52
+     - 1.52
+     - 1.28
+     - 1.28
+     - 0.57
+     - 0.57
+     - 0.85
+     - 0.85
+   * - bottom to other tops
+     - 1.04
+     - 1.04
+     - 1.15
+     - 1.15
+     - 0.31
+     - 0.31
+     - 1.73
+     - 1.73
+   * - top to other tops
+     - 57.14
+     - 72.00
+     - 64.78
+     - 64.31
+     - 39.50
+     - 38.84
+     - 57.60
+     - 46.37
+   * - top to ``vss`` and substrate
+     - 25.15
+     - 18.39
+     - 21.24
+     - 21.37
+     - 14.47
+     - 14.57
+     - 24.91
+     - 28.78
+   * - bottom to other bottoms
+     - 65.81
+     - 85.05
+     - 110.04
+     - 110.30
+     - 72.24
+     - 72.50
+     - 106.65
+     - 86.80
+   * - bottom to ``vss`` and substrate
+     - 47.12
+     - 39.08
+     - 34.98
+     - 34.83
+     - 12.55
+     - 12.46
+     - 43.38
+     - 49.78
+
+The couplings between a top plate and other bottom plates are the same on both sides to the last digit, since they arise inside the mirrored array. The differences between p and n in the other rows come from the bus levels above and below the array, where ``c1p`` runs nearest the array and ``c4n`` outermost.
+
+Neighbours of C4
+~~~~~~~~~~~~~~~~
+
+``tclsh checks/neighbours.tcl TABLE`` prints, for every C4 unit, its row and column in the table and the nets of its four neighbours, with the ring's dummy beside a unit at the edge of the inner array. It ends each side with the number of edges C4 shares with each net. It stops with the reader's message on a table that the reader refuses. On ``layout/mimarray_w11_5x8.txt`` it counts these shared edges.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Side
+     - Same capacitor, other side
+     - C2, same side
+     - C2, other side
+     - C1, same side
+     - C1, other side
+     - dummy
+   * - C4p
+     - 3
+     - 8
+     - 5
+     - 2
+     - 4
+     - 2
+   * - C4n
+     - 3
+     - 8
+     - 5
+     - 2
+     - 4
+     - 2
+
+PNP array
+---------
+
+``pnparray`` places nine units at one pitch, set by the n-well spacing between their base wells. A p-tap strip runs in the middle of every gap and around the array, so each unit has the collector at the same distance on all four sides. The roles come from one list, read row by row from the lower left, which the procedure holds as its default.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Left
+     - Middle
+     - Right
+   * - top
+     - QA
+     - QB
+     - QA
+   * - middle
+     - QB
+     - dummy
+     - QB
+   * - bottom
+     - QA
+     - QB
+     - QA
+
+Every unit has the same four metal2 tracks across it: a base track over the top and the bottom strip of its n-tap ring, the ``ea`` track above the emitter's centre and the ``eb`` track below it. Each emitter takes three vias to the track of its own net, and each ring three vias to each base track, so QA and QB units differ only in which of the two emitter tracks their vias reach. The ``ea`` tracks join on a metal3 strap left of the array and the ``eb`` tracks on one to the right, each with a base strap outside it. The dummy's emitter is joined to its ring on metal1, so it sits at the base potential and carries no current.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Layer
+     - Connects
+   * - ``ea``
+     - metal3
+     - the emitters of the four QA units
+   * - ``eb``
+     - metal3
+     - the emitters of the four QB units
+   * - ``base``
+     - metal3
+     - the n-well bases of all nine units and the dummy's emitter
+   * - ``vss``
+     - metal1
+     - the p-tap collector grid
+
+The sensor ties ``base`` and ``vss`` to ground. The wiring capacitances of ``pnparray_w3p4_3x3`` in the pex netlist of ``signoff run signoff/thetra.toml --only drc,lvs,pex`` are 13.03 fF from ``ea`` to ``base`` and 12.98 fF from ``eb`` to ``base``.
+
+Cells
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Contents
+     - Ports
+   * - ``diffpair_p_w5l1x8``
+     - the OTA's PMOS input pair, 8 fingers of 5/1 per device, in its own n-well tied to the common source by the n-tap ring
+     - ``da db ga gb s vdd``
+   * - ``diffpair_n_w5l1x8``
+     - an NMOS pair of the same structure in a p-tap ring on ``vss``
+     - ``da db ga gb s vss``
+   * - ``pnparray_w3p4_3x3``
+     - the sensor's 3 x 3 array of ``pnp_05v5_W3p40L3p40`` units, four QA, four QB and a dummy with its emitter on the base
+     - ``ea eb base vss``
+   * - ``ptapring_n_w5l1x2``
+     - an ``nfet_01v8`` of two 5/1 fingers inside a p-tap ring on ``vss``
+     - ``d g s vss``
+   * - ``dnwring_n_w5l1x2``
+     - the same device in an isolated p-well with its own p-tap ring, inside a deep n-well ring
+     - ``d g s vpw vdnw``
+   * - ``mirror_n_w1l4c2_1x4x4``
+     - the OTA's NMOS folding sinks with their cascodes and a reference branch, ratio 1:4:4 in a three by three grid, units of two 1/4 mirror and two 1/2 cascode fingers, six end dummies
+     - ``dref da db xref xa xb cref ca cb g vss``
+   * - ``tgate_w10l0p15x2``
+     - the driven-node switch, two fingers of 10/0.15 per device, dummies of one finger
+     - ``a b on off vdd vss``
+   * - ``tgate_w0p42l0p3x2``
+     - the summing-node switch, two fingers of 0.42/0.3 per device, dummies of one finger
+     - ``a b on off vdd vss``
+   * - ``mimarray_w11_5x8``
+     - the converter's capacitors C1 to C4 of both sides, 40 MiM units of 11.0 x 11.0 um in 5 rows of 8 inside a ring of 30 dummy units
+     - ``c1p_top c1p_bottom`` to ``c4n_top c4n_bottom``, ``vss``
 
 Model helpers
 -------------

@@ -88,13 +88,15 @@ proc thetra::grow {x1 y1 x2 y2 along across vertical} {
     return [list [expr {$x1 - $along}] [expr {$y1 - $across}] [expr {$x2 + $along}] [expr {$y2 + $across}]]
 }
 
-# via1 or via2 centred on a point, with its metal ends
+# via1, via2 or via3 centred on a point, with its metal ends
 proc thetra::via {level x y {vertical 1}} {
     switch -- $level {
         1 {set size [rule via1.width]; set lower m1; set upper m2
            set lowend [rule m1.via1end]; set upend [rule m2.via1end]; set upside 0}
         2 {set size [rule via2.width]; set lower m2; set upper m3
            set lowend [rule m2.via2end]; set upend [rule m3.via2]; set upside [rule m3.via2]}
+        3 {set size [rule via3.width]; set lower m3; set upper m4
+           set lowend [rule m3.via3end]; set upend [rule m4.via3]; set upside [rule m4.via3]}
         default {error "unknown via level $level"}
     }
     set half [expr {$size / 2.0}]

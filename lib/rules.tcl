@@ -213,8 +213,17 @@ proc thetra::rules::load {kit} {
         m3.width          width    met3.1                   allm3
         m3.space          spacing  met3.2                   allm3
         m3.area           area     met3.6                   allm3
-        m3.mim            surround capm.3                   mimcap
-        mim.mimcc         surround {capm.4 - via3.4}        mimcc
+        via3.width        width    {via3.1 + 2 * via3.4}    v3
+        m3.via3end        surround {via3.5 - via3.4}        v3
+        m4.via3           surround {met4.3 - via3.4}        v3
+        m4.width          width    met4.1                   allm4
+        m4.space          spacing  met4.2                   allm4
+        capm.width        width    capm.1                   mimcap
+        m3.capm           surround capm.3                   mimcap
+        capm.m3space      spacing  capm.11                  metal3
+        capm.via2         spacing  {capm.8 - via2.4}        via2
+        capm.via3         spacing  {capm.5 - via3.4}        mimcap
+        capm.mimcc        surround {capm.4 - via3.4}        mimcc
         m4.mimcc          surround {met4.3 - via3.4}        mimcc
     } {
         set value($key) [lookup $kind $name {*}$layers]

@@ -37,17 +37,9 @@ namespace eval netlists {
     case mim-area {a unit drawn and extracted reads within 5 % of the model's area formula at tt} -body {
         lassign [magic {
             thetra::build mimunit {
-                set side 11.0
-                set margin [thetra::rule m3.mim]
-                set inset [thetra::rule mim.mimcc]
-                set overlap [thetra::rule m4.mimcc]
-                thetra::rect metal3 -$margin -$margin [expr {$side + $margin}] [expr {$side + $margin}]
-                thetra::rect mimcap 0 0 $side $side
-                thetra::rect mimcc $inset $inset [expr {$side - $inset}] [expr {$side - $inset}]
-                thetra::rect metal4 [expr {$inset - $overlap}] [expr {$inset - $overlap}] \
-                    [expr {$side - $inset + $overlap}] [expr {$side - $inset + $overlap}]
+                thetra::mimunit 0 0 11.0
                 thetra::pin top metal4 5 5 6 6
-                thetra::pin bottom metal3 -$margin 0 0 $side
+                thetra::pin bottom metal3 -[thetra::rule m3.capm] 0 0 11.0
             } .
             puts "DRC [thetra::drccount]"
             extract all

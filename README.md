@@ -20,6 +20,7 @@ The last line of `signoff` is its verdict. Only `SIGNOFF PASS` means signed off.
 | `lib/` | the Magic Tcl package `thetra`: kit rules, leaf cells, primitives, routing helpers |
 | `layout/` | one script per cell, each building the cell from `lib/` |
 | `spice/` | hand-written schematic netlists, one per cell |
+| `checks/` | the project's own checks on layouts and assignment tables |
 | `benches/` | ngspice decks that `signoff sim` runs on the extracted cells |
 | `model/` | Tcl models that the benches' scripts run, such as the reader of capacitor values |
 | `signoff/` | the `signoff` configuration, the locked specification and the pending list |
