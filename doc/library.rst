@@ -223,6 +223,8 @@ The figures below come from ``signoff sim signoff/thetra.toml tgate_ron --corner
      - 2.48
      - 2.68
 
+``signoff sim signoff/thetra.toml tgate_ron`` at all 15 corners gives the highest peak at ss_m40, then 5.17 kOhm at sf_m40 and 3.38 kOhm at tt_m40, and at most 4.14 kOhm for the summing-node switch, at ss_125.
+
 ``make test`` runs the bench on the schematic at ss_m40 and checks its 0.95 V figure against two other routes, each within 5 %. One is the slope of the current over 2 mV across the switch, the other is 1/(gds_n + gds_p) from the operating point at zero drain-source voltage. It also checks the peak against the 10 kOhm target. The bench runs only under ``signoff sim``, since no row of the specification uses it.
 
 MiM array
