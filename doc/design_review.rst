@@ -1,7 +1,7 @@
 Design review
 =============
 
-This document lists the faults found in the plan of the converter and the sensor front end, *Thetra architecture*, with the failing case, the severity, the fix and the test or run that covers each of them. The converter core, the OTA, the comparators, the sensor front end, their benches and the behavioural loop are not built yet. Every test named here therefore stands as a ``brief:`` row of ``signoff/pending`` until it exists.
+This document lists the faults found in the plan of the converter and the sensor front end, *Thetra architecture*, with the failing case, the severity, the fix and the test or run that covers each of them. The converter core, the OTA, the comparators, the sensor front end, their benches and the behavioural loop are not built yet. Every test named here that does not exist yet stands as a ``brief:`` row of ``signoff/pending``.
 
 Findings of the first review
 ----------------------------
@@ -53,7 +53,7 @@ The twelve findings come from *Design review of the plan*. The figures in the fa
      - A rising output slews on the 4 µA output branch, not the 10 µA tail, which takes 0.28 µs. A ``vcm`` switch sized as in the thesis, section 4.3.2 (table 4.2), has 54 kΩ at 0.9 V and 128 kΩ at 0.95 V at ss_m40. Settling then reaches 1.57 µs against the 1.5 µs row.
      - serious
      - Driven-node switches are sized for at most 10 kΩ from 0.8 V to 1.1 V at ss_m40. Slewing is taken from the branch current, and the estimate uses the cap-high corner and 125 °C. The design target is 1.2 µs.
-     - ``settle`` at ss_m40, sf_m40, fs_m40 and ss_125, and the switch resistance at 0.95 V at ss_m40 against a DC sweep. Not built yet: ``brief:bench:settle``, ``brief:test:tgate_resistance``.
+     - ``settle`` at ss_m40, sf_m40, fs_m40 and ss_125, and the switch resistance at 0.95 V at ss_m40 against a DC sweep. The switch part is case ``tgate-resistance`` of ``tests/tgate.test``, which holds ``benches/tgate_ron.sp`` on ``tgate_w10l0p15x2`` within 5 % of a DC sweep and of the operating point, and ``signoff sim signoff/thetra.toml tgate_ron`` reads a peak of 8.58 kOhm from 0.8 V to 1.1 V at ss_m40 on the extracted cell. Not built yet: ``brief:bench:settle``.
    * - 7
      - The incremental loop had no headroom for OTA offset.
      - With a full-scale input equal to Vrc, an input at -FS with 3 mV of OTA offset drifts the state by 0.51 V over 128 cycles. The last codes at that end are off by 4 to 48 LSB.
