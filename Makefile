@@ -7,10 +7,11 @@ CONFIG := signoff/thetra.toml
 CELLS := $(basename $(notdir $(wildcard layout/*.tcl)))
 LIBRARY := $(wildcard lib/*.tcl)
 MAGS := $(CELLS:%=build/mag/%.mag)
+PRIMITIVES := $(filter diffpair_% mirror_% tgate_% mimarray_% ptapring_% dnwring_% pnparray_%,$(CELLS))
 
 export PDK_ROOT
 
-.PHONY: all layout test signoff clean
+.PHONY: all layout test check-layout signoff clean
 .DELETE_ON_ERROR:
 
 all: layout signoff
@@ -30,6 +31,12 @@ test: $(ROUTE)
 
 $(ROUTE): benches/tgate_ron.sp $(wildcard spice/tgate_*.spice) $(CONFIG)
 	-signoff sim $(CONFIG) tgate_ron --corner ss_m40 --schematic
+
+check-layout: $(PRIMITIVES:%=build/mag/%.mag)
+	@mkdir -p build/log
+	@THETRA_LAYOUTS="$^" $(MAGIC) checks/matching.tcl </dev/null >build/log/check-layout.log 2>&1; status=$$?; \
+	if [ -f build/check/report ]; then cat build/check/report; else cat build/log/check-layout.log; status=1; fi; \
+	exit $$status
 
 signoff: layout
 	signoff run $(CONFIG); status=$$?; \

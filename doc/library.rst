@@ -586,3 +586,45 @@ and the same with the library sections ``hh`` and ``ll``. The kit's ``ss`` and `
      - -8.3 %
 
 The wiring term is the capacitance that Magic's extraction adds between the metal4 and the metal3 of the two plates, beside the MiM device. It does not change with the corner, and it takes 4.2 % of the 5 % that the case allows at tt.
+
+Layout check
+------------
+
+``make check-layout`` runs ``checks/matching.tcl`` in Magic on every built primitive and prints one line for each, ending in ``pass`` or ``fail`` with what was found. It exits non-zero when a primitive fails, when a layout is missing or cannot be read, when a cell's name begins with no known primitive, and when the check does not finish.
+
+The check reads each layout in two ways. It parses the ``.mag`` file into the rectangles of every layer, refusing any line it cannot read, and it extracts the cell with Magic for its devices, each with its type, lower left corner, size and terminal nets. It takes nothing from the procedures that drew the cell.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Primitive
+     - What must hold
+   * - ``diffpair``, ``mirror``
+     - Gates of one height that share a diffusion form a row. Each row has at least three gates, and both end gates have the W and L of the gate beside them and their gate on ``vdd`` or ``vss``. Every transistor lies inside a closed ring of the tap type of its body.
+   * - ``ptapring``, ``dnwring``
+     - Every transistor lies inside a closed p-tap ring, or n-tap ring for ``dnwring``.
+   * - ``tgate``
+     - A transistor whose two diffusion terminals share a net is a dummy. For each device type the dummies are half as wide as the switch, and their gate is the other type's switch gate.
+   * - ``mimarray``
+     - Every unit on the edge of the array has both plates on ``vss``. Every other capacitor, named by its top and bottom nets, has the centroid of its units within 2.5 nm of the centroid of all units.
+   * - ``pnparray``
+     - A unit whose emitter is on its base is a dummy. Every other emitter net has the centroid of its units within 2.5 nm of the centroid of all units, and every unit lies inside a closed p-tap ring.
+
+A ring is found from the tap rectangles alone. They and the bounds of the layout cut the plane into cells, and a flood from the border through the cells that no tap covers reaches every device that a ring leaves open, so a gap of one 5 nm grid step is found. A centroid is taken over the lower left corners that extraction gives the units, which lie at the same place in every unit.
+
+Two faults of ``signoff/thetra.toml`` plant what only this check can see, since neither changes the extracted R and C of the cell.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fault
+     - Planted by
+     - The check prints
+   * - ``ring_deleted``
+     - ``tests/faults/delete_ring.tcl``, a build step that deletes the p-tap of the built ``diffpair_n_w5l1x8``
+     - ``lie outside any closed p-tap ring``
+   * - ``dummy_swapped``
+     - ``tests/faults/dummy_swapped.patch`` on ``lib/diffpair.tcl``, which makes the left end dummy of the first half row an active finger
+     - ``left end gate is on ga, not on a rail``
+
+``tests/matching.test`` writes small layouts into ``tests/cases/`` and runs the check on them. A ring with a gap one grid step wide, a dummy 5 nm shorter than the fingers, a dummy with its gate on a signal net, a capacitor unit moved one pitch, a capacitor on the edge of an array, a dummy wider than half its switch, an unknown cell, a missing and a garbled layout each fail, and their correct counterparts pass.

@@ -10,6 +10,7 @@ Two commands do all the work on a fresh clone:
 
     make         # builds every layout and netlist, runs signoff run signoff/thetra.toml, prints the specification table
     make test    # the project's own tests, ending in one "N passed, N failed" line
+    make check-layout   # the dummies, guard rings and centroids of every built primitive
 
 The last line of `signoff` is its verdict. Only `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything failing is listed in `signoff/pending`, the one list of what is not built or not met yet.
 
@@ -27,4 +28,4 @@ The last line of `signoff` is its verdict. Only `SIGNOFF PASS` means signed off.
 | `tests/` | the project's tests (`tests/all.tcl`) and the inputs they write |
 | `doc/` | the reference manual and the design review |
 
-`make layout` writes `build/mag/` and `build/gds/`. Nothing under `build/` is committed. `.ci/run` installs what is missing, runs the tests, builds everything, runs `signoff` whole and prints the pending list.
+`make layout` writes `build/mag/` and `build/gds/`. Nothing under `build/` is committed. `.ci/run` installs what is missing, runs the tests, builds everything, runs the layout check and `signoff` whole, and prints the pending list.
