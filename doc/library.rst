@@ -592,7 +592,7 @@ Layout check
 
 ``make check-layout`` runs ``checks/matching.tcl`` in Magic on every built primitive and prints one line for each, ending in ``pass`` or ``fail`` with what was found. It exits non-zero when a primitive fails, when a layout is missing or cannot be read, when a cell's name begins with no known primitive, and when the check does not finish.
 
-The check reads each layout in two ways. It parses the ``.mag`` file into the rectangles of every layer, refusing any line it cannot read, and it extracts the cell with Magic for its devices, each with its type, lower left corner, size and terminal nets. It takes nothing from the procedures that drew the cell.
+The check reads each layout in two ways. It parses the ``.mag`` file into the rectangles of every layer, refusing any line it cannot read, and it extracts the cell with Magic for its devices, each with its type, lower left corner, size and terminal nets. It takes the kind of primitive from the first word of the cell's name, which every primitive cell carries, and nothing from the procedures that drew the cell.
 
 .. list-table::
    :header-rows: 1
