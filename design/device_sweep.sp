@@ -1,0 +1,56 @@
+gate sweeps of the core devices for the gm/Id tables
+
+.include header.spice
+
+* one finger of W = 5 um at each length, body at the source, the pfet mirrored below ground
+xn0p5 ndrain ngate 0 0 sky130_fd_pr__nfet_01v8 w=5 l=0.5 nf=1
+xn1 ndrain ngate 0 0 sky130_fd_pr__nfet_01v8 w=5 l=1 nf=1
+xn2 ndrain ngate 0 0 sky130_fd_pr__nfet_01v8 w=5 l=2 nf=1
+xn4 ndrain ngate 0 0 sky130_fd_pr__nfet_01v8 w=5 l=4 nf=1
+xn8 ndrain ngate 0 0 sky130_fd_pr__nfet_01v8 w=5 l=8 nf=1
+xn12 ndrain ngate 0 0 sky130_fd_pr__nfet_01v8 w=5 l=12 nf=1
+xp0p5 pdrain pgate 0 0 sky130_fd_pr__pfet_01v8 w=5 l=0.5 nf=1
+xp1 pdrain pgate 0 0 sky130_fd_pr__pfet_01v8 w=5 l=1 nf=1
+xp2 pdrain pgate 0 0 sky130_fd_pr__pfet_01v8 w=5 l=2 nf=1
+xp4 pdrain pgate 0 0 sky130_fd_pr__pfet_01v8 w=5 l=4 nf=1
+xp8 pdrain pgate 0 0 sky130_fd_pr__pfet_01v8 w=5 l=8 nf=1
+xp12 pdrain pgate 0 0 sky130_fd_pr__pfet_01v8 w=5 l=12 nf=1
+vgate ngate 0 0
+vdrain ndrain 0 0.15
+egate pgate 0 ngate 0 -1
+edrain pdrain 0 ndrain 0 -1
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save @m.xn0p5.msky130_fd_pr__nfet_01v8[id] @m.xn0p5.msky130_fd_pr__nfet_01v8[gm] @m.xn0p5.msky130_fd_pr__nfet_01v8[gds] @m.xn0p5.msky130_fd_pr__nfet_01v8[gmbs] @m.xn0p5.msky130_fd_pr__nfet_01v8[vth] @m.xn0p5.msky130_fd_pr__nfet_01v8[vdsat] @m.xn0p5.msky130_fd_pr__nfet_01v8[cgg]
+save @m.xn1.msky130_fd_pr__nfet_01v8[id] @m.xn1.msky130_fd_pr__nfet_01v8[gm] @m.xn1.msky130_fd_pr__nfet_01v8[gds] @m.xn1.msky130_fd_pr__nfet_01v8[gmbs] @m.xn1.msky130_fd_pr__nfet_01v8[vth] @m.xn1.msky130_fd_pr__nfet_01v8[vdsat] @m.xn1.msky130_fd_pr__nfet_01v8[cgg]
+save @m.xn2.msky130_fd_pr__nfet_01v8[id] @m.xn2.msky130_fd_pr__nfet_01v8[gm] @m.xn2.msky130_fd_pr__nfet_01v8[gds] @m.xn2.msky130_fd_pr__nfet_01v8[gmbs] @m.xn2.msky130_fd_pr__nfet_01v8[vth] @m.xn2.msky130_fd_pr__nfet_01v8[vdsat] @m.xn2.msky130_fd_pr__nfet_01v8[cgg]
+save @m.xn4.msky130_fd_pr__nfet_01v8[id] @m.xn4.msky130_fd_pr__nfet_01v8[gm] @m.xn4.msky130_fd_pr__nfet_01v8[gds] @m.xn4.msky130_fd_pr__nfet_01v8[gmbs] @m.xn4.msky130_fd_pr__nfet_01v8[vth] @m.xn4.msky130_fd_pr__nfet_01v8[vdsat] @m.xn4.msky130_fd_pr__nfet_01v8[cgg]
+save @m.xn8.msky130_fd_pr__nfet_01v8[id] @m.xn8.msky130_fd_pr__nfet_01v8[gm] @m.xn8.msky130_fd_pr__nfet_01v8[gds] @m.xn8.msky130_fd_pr__nfet_01v8[gmbs] @m.xn8.msky130_fd_pr__nfet_01v8[vth] @m.xn8.msky130_fd_pr__nfet_01v8[vdsat] @m.xn8.msky130_fd_pr__nfet_01v8[cgg]
+save @m.xn12.msky130_fd_pr__nfet_01v8[id] @m.xn12.msky130_fd_pr__nfet_01v8[gm] @m.xn12.msky130_fd_pr__nfet_01v8[gds] @m.xn12.msky130_fd_pr__nfet_01v8[gmbs] @m.xn12.msky130_fd_pr__nfet_01v8[vth] @m.xn12.msky130_fd_pr__nfet_01v8[vdsat] @m.xn12.msky130_fd_pr__nfet_01v8[cgg]
+save @m.xp0p5.msky130_fd_pr__pfet_01v8[id] @m.xp0p5.msky130_fd_pr__pfet_01v8[gm] @m.xp0p5.msky130_fd_pr__pfet_01v8[gds] @m.xp0p5.msky130_fd_pr__pfet_01v8[gmbs] @m.xp0p5.msky130_fd_pr__pfet_01v8[vth] @m.xp0p5.msky130_fd_pr__pfet_01v8[vdsat] @m.xp0p5.msky130_fd_pr__pfet_01v8[cgg]
+save @m.xp1.msky130_fd_pr__pfet_01v8[id] @m.xp1.msky130_fd_pr__pfet_01v8[gm] @m.xp1.msky130_fd_pr__pfet_01v8[gds] @m.xp1.msky130_fd_pr__pfet_01v8[gmbs] @m.xp1.msky130_fd_pr__pfet_01v8[vth] @m.xp1.msky130_fd_pr__pfet_01v8[vdsat] @m.xp1.msky130_fd_pr__pfet_01v8[cgg]
+save @m.xp2.msky130_fd_pr__pfet_01v8[id] @m.xp2.msky130_fd_pr__pfet_01v8[gm] @m.xp2.msky130_fd_pr__pfet_01v8[gds] @m.xp2.msky130_fd_pr__pfet_01v8[gmbs] @m.xp2.msky130_fd_pr__pfet_01v8[vth] @m.xp2.msky130_fd_pr__pfet_01v8[vdsat] @m.xp2.msky130_fd_pr__pfet_01v8[cgg]
+save @m.xp4.msky130_fd_pr__pfet_01v8[id] @m.xp4.msky130_fd_pr__pfet_01v8[gm] @m.xp4.msky130_fd_pr__pfet_01v8[gds] @m.xp4.msky130_fd_pr__pfet_01v8[gmbs] @m.xp4.msky130_fd_pr__pfet_01v8[vth] @m.xp4.msky130_fd_pr__pfet_01v8[vdsat] @m.xp4.msky130_fd_pr__pfet_01v8[cgg]
+save @m.xp8.msky130_fd_pr__pfet_01v8[id] @m.xp8.msky130_fd_pr__pfet_01v8[gm] @m.xp8.msky130_fd_pr__pfet_01v8[gds] @m.xp8.msky130_fd_pr__pfet_01v8[gmbs] @m.xp8.msky130_fd_pr__pfet_01v8[vth] @m.xp8.msky130_fd_pr__pfet_01v8[vdsat] @m.xp8.msky130_fd_pr__pfet_01v8[cgg]
+save @m.xp12.msky130_fd_pr__pfet_01v8[id] @m.xp12.msky130_fd_pr__pfet_01v8[gm] @m.xp12.msky130_fd_pr__pfet_01v8[gds] @m.xp12.msky130_fd_pr__pfet_01v8[gmbs] @m.xp12.msky130_fd_pr__pfet_01v8[vth] @m.xp12.msky130_fd_pr__pfet_01v8[vdsat] @m.xp12.msky130_fd_pr__pfet_01v8[cgg]
+
+alter vdrain dc = 0.15
+dc vgate 0 1.8 0.01
+wrdata sweep_0v15.txt all
+
+alter vdrain dc = 0.3
+dc vgate 0 1.8 0.01
+wrdata sweep_0v3.txt all
+
+alter vdrain dc = 0.6
+dc vgate 0 1.8 0.01
+wrdata sweep_0v6.txt all
+
+alter vdrain dc = 0.9
+dc vgate 0 1.8 0.01
+wrdata sweep_0v9.txt all
+.endc
+.end

@@ -1,0 +1,253 @@
+Device tables
+=============
+
+The OTA is sized by hand analysis from tables of the two core devices, ``sky130_fd_pr__nfet_01v8`` and ``sky130_fd_pr__pfet_01v8``. The tables give the operating point of one finger against its gate and drain voltages at every process and temperature corner of the sizing, and the gate-referred noise density at 100 kHz against drain current. They are the plain text files in ``design/tables/``, written by ``design/tables.tcl``, which also holds the procedures that read them.
+
+Contents
+--------
+
+Every table describes one finger of W = 5 um with nf = 1, the form in which the schematics write their devices, at L = 0.5, 1, 2, 4, 8 and 12 um. The body is tied to the source, and drain and source areas are left out as in the schematics. The corners are tt, ss and ff at -40, 27 and 125 C, named ``tt_m40`` to ``ff_125`` as in the specification. The resistor and capacitor corners that ss and ff carry there do not act on the MOS models. For the pfet every voltage, the current and the threshold are given as magnitudes, so that both devices read alike.
+
+Each file begins with a line saying that it is generated and by which command, followed by header lines of the form ``# KEY VALUE``. The keys are ``device``, ``corner``, ``width_um``, ``columns`` and ``note``.
+
+Sweep tables
+~~~~~~~~~~~~
+
+``design/tables/DEVICE_CORNER.txt``, for example ``nfet_tt_27.txt``, holds \|Vgs\| from 0 to 1.8 V at \|Vds\| = 0.15, 0.3, 0.6 and 0.9 V for the six lengths. The deck sweeps \|Vgs\| in 10 mV steps. The tables keep every second point, 20 mV apart, with four significant digits, so that the 18 files take 3.0 MB together.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Column
+     - Quantity
+   * - ``l_um``
+     - drawn length (um)
+   * - ``vds_v``, ``vgs_v``
+     - \|Vds\| and \|Vgs\| (V)
+   * - ``id_a``
+     - drain current (A)
+   * - ``gm_s``, ``gds_s``, ``gmb_s``
+     - transconductance, output conductance and body transconductance (S)
+   * - ``vth_v``
+     - the model's threshold at the operating point, which includes the drain-induced lowering and so depends on Vds (V)
+   * - ``vdsat_v``
+     - the model's saturation voltage (V)
+   * - ``cgg_f``
+     - the model's total gate capacitance ``cgg`` (F), without the overlap capacitances ``cgso`` and ``cgdo``, which come on top
+
+Noise table
+~~~~~~~~~~~
+
+``design/tables/noise.txt`` holds the gate-referred noise density at 100 kHz at \|Vds\| = 0.6 V, for Id/W = 0.01, 0.02, 0.05, 0.1, 0.2, 0.5, 1, 2, 5 and 10 uA/um, both devices, the six lengths and the nine corners. A point whose current needs more than 1.8 V of \|Vgs\| is left out and named in a ``note`` line. These are 75 pfet points, at 10 uA/um for L = 2 um, at 5 and 10 uA/um for L = 4 and 8 um and at 2, 5 and 10 uA/um for L = 12 um, at every corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Column
+     - Quantity
+   * - ``device``, ``corner``
+     - ``nfet`` or ``pfet``, corner name
+   * - ``l_um``
+     - drawn length (um)
+   * - ``idw_ua_um``
+     - drain current per width (uA/um)
+   * - ``vgs_v``
+     - \|Vgs\| of that current (V)
+   * - ``gm_s``
+     - transconductance at that current (S)
+   * - ``total_nv``
+     - gate-referred noise density at 100 kHz (nV/sqrt(Hz))
+   * - ``flicker_nv``
+     - its flicker part (nV/sqrt(Hz))
+
+Each point is a common-source stage whose gate source is the noise input. The gate voltage of the current comes from a 1 mV sweep in the same deck, interpolated in log(Id), and the operating point then matches the current within 0.1 %. A 1 GH inductor holds the drain at 0.6 V at DC only, so that at 100 kHz the stage has no load but the device itself. The total density is ngspice's input-referred noise, and the flicker part is that density times the share of the device's ``1overf`` contribution in the output noise. At equal current the densities of tt, ss and ff at one temperature differ by at most 4 %.
+
+Models
+------
+
+The decks take the model header that ``signoff`` writes, so they simulate what ``signoff`` does. The bench ``devices`` (``benches/devices.sp``) gives ``signoff`` a run at each corner. It holds the signed-off pairs ``diffpair_n_w5l1x8`` and ``diffpair_p_w5l1x8``, whose devices are fingers of W = 5 um and L = 1 um, with the body at the source, and prints the threshold and the current per finger of pair device A at \|Vgs\| = 1.2 V and \|Vds\| = 0.6 V.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Quantity
+   * - ``vth_nfet_v``, ``vth_pfet_v``
+     - threshold (V)
+   * - ``id_nfet_1v2_ua``, ``id_pfet_1v2_ua``
+     - drain current per finger (uA)
+
+The bench reads the devices' operating points and so runs only on the schematics, with ``--schematic``. No row of the specification uses it.
+
+The generator runs ``signoff sim signoff/thetra.toml devices --schematic`` once for the nine corners into ``build/tables/signoff``. For each corner it takes the lines of the run's deck before ``.include cells.spice`` as the header of its own decks, and it runs ngspice with the start-up file of that ``signoff`` run. The start-up file selects ngspice's HSPICE compatibility mode, without which the sweep gave an nfet threshold at ss_m40 0.17 mV above the bench's. The generator stops unless each of its logs shows the same compatibility mode as the bench's log, and unless its sweep gives the bench's four figures at the bench's bias within 1e-4 at every corner.
+
+Generating the tables
+---------------------
+
+From the project's root::
+
+    tclsh design/tables.tcl
+
+The generator needs ``signoff`` and ``ngspice`` and stops with an error if either is missing, if a simulation reports an error, if a value of the sweep has the wrong sign, if a noise point does not sit at its bias, or if a table it has written does not read back. It works in ``build/tables/``, one folder per corner. The ``signoff`` run uses two cores, and the generator's own simulations run one at a time. It writes the 19 files of ``design/tables/`` and replaces them whole.
+
+.. list-table::
+   :header-rows: 1
+
+   * - File
+     - Role
+   * - ``design/device_sweep.sp``
+     - gate sweeps of both devices at the six lengths and four drain voltages, written out with ``wrdata``
+   * - ``design/device_noise.sp``
+     - noise stages, one length at a time
+   * - ``design/tables.tcl``
+     - generator and reader
+   * - ``benches/devices.sp``
+     - bench that ``signoff`` runs for the model header
+
+The last run on this machine took 34.9 s, of which the ``signoff`` run took about 4 s.
+
+Reading the tables
+------------------
+
+Another Tcl script reads the tables with ``source design/tables.tcl``, run at the global level. Sourcing the file does not run the generator. Every look-up returns a dict.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Procedure
+     - Returns
+   * - ``tables::lookup DEVICE CORNER L VDS BY VALUE``
+     - the sweep quantities ``vgs id gm gds gmb vth vdsat cgg`` and ``idw`` (uA/um) and ``gmid`` (1/V) at Id/W = VALUE (``BY`` is ``idw``) or gm/Id = VALUE (``BY`` is ``gmid``), from ``design/tables/``, read once
+   * - ``tables::noise DEVICE CORNER L IDW``
+     - ``idw vgs gm total flicker`` of the noise table at Id/W = IDW, noise in nV/sqrt(Hz)
+   * - ``tables::sweep DEVICE CORNER``
+     - the sweep table of a device and corner, read once
+   * - ``tables::load FILE``, ``tables::loadnoise FILE``
+     - a sweep or noise table read from any file
+   * - ``tables::at TABLE L VDS BY VALUE``, ``tables::noiseat TABLE DEVICE CORNER L IDW``
+     - the look-ups on a table that was read
+
+Quantities are interpolated linearly in Id/W or gm/Id between the two neighbouring rows of a curve, and linearly in \|Vds\| between the two neighbouring drain voltages. L must be one of the table's six lengths, since the quantities do not vary linearly between them.
+
+A table file that is missing, does not say on its first line that it is generated, has a line that is neither a known header line nor a row of numbers of the right count, holds other columns, or has a curve whose current does not rise with \|Vgs\| is refused with an error. So is a look-up at a length that the table does not hold, a drain voltage or a current outside the table's range, or a noise point that was left out.
+
+gm/Id is not a single-valued key everywhere. In deep weak inversion it is flat within the table's four digits, and the pfet's gm/Id rises again by up to 6 % at the onset of moderate inversion, between \|Vgs\| of about 0.96 and 1.10 V at -40 and 27 C. A gm/Id look-up met at more than one place along the curve is therefore refused with the gate voltages at which it is met, and such a point is looked up by Id/W instead.
+
+Checks
+------
+
+``make test`` runs ``tests/tables.test``, which reads the committed tables and does not regenerate them. Besides the refusals above, it compares the tables at one point each with a hand calculation or a second simulation. The figures below are those of the committed tables, nfet at tt_27 and \|Vds\| = 0.6 V unless stated.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Check
+     - Tolerance
+     - Table
+     - Second route
+   * - gm/Id at 0.01 uA/um against 1/(n kT/q), n from the slope of ln Id between the neighbouring rows (n = 1.55)
+     - 10 %
+     - 24.95 /V
+     - 24.89 /V
+   * - gm against 2 Id/(Vgs - Vth) at the first row 0.3 V over the threshold, L = 1 um
+     - 20 %
+     - 359 uS
+     - 387 uS
+   * - vdsat against (2 Id/gm)/(1 + gmb/gm) at the first row 0.3 V over the threshold, L = 4 um, \|Vds\| = 0.9 V
+     - 20 %
+     - 0.260 V
+     - 0.253 V
+   * - cgg in deep triode against Cox W L with the kit's toxe of 4.148 nm, L = 4 um, \|Vds\| = 0.15 V, \|Vgs\| = 1.8 V
+     - 15 %
+     - 155.5 fF
+     - 166.5 fF
+   * - gmb at \|Vgs\| = 0.7 V against a 10 mV body step, L = 1 um
+     - 5 %
+     - 31.40 uS
+     - 31.33 uS
+   * - gds at \|Vgs\| = 0.7 V against a 10 mV drain step, L = 1 um
+     - 5 %
+     - 0.910 uS
+     - 0.908 uS
+   * - pfet noise at 1 uA/um, L = 1 um, against the drain current noise with the drain held by a source, divided by gm
+     - 5 %
+     - 26.14 and 18.83 nV/sqrt(Hz)
+     - 26.06 and 18.77 nV/sqrt(Hz)
+   * - gm of the noise table at 1 uA/um, L = 1 um, against the sweep table's
+     - 1 %
+     - 84.13 uS
+     - 83.92 uS
+
+The second simulations use ``tests/cases/tables_second_route.sp`` under a ``signoff sim`` run of the bench ``devices`` at tt_27, made by the test itself. The thresholds and currents are compared with the bench at every corner by the generator.
+
+Figures
+-------
+
+The figures below come from the committed tables of ``tclsh design/tables.tcl``, read with ``tables::lookup`` and ``tables::noise`` at \|Vds\| = 0.6 V and tt_27.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - L (um)
+     - gm/Id at 0.1 uA/um (1/V)
+     - gm/Id at 1 uA/um (1/V)
+     - gm/gds at 1 uA/um
+   * - nfet
+     - 1
+     - 22.6
+     - 16.8
+     - 154
+   * - nfet
+     - 4
+     - 20.5
+     - 10.7
+     - 250
+   * - pfet
+     - 1
+     - 16.8
+     - 10.5
+     - 245
+   * - pfet
+     - 4
+     - 13.8
+     - 5.6
+     - 308
+
+The thresholds at L = 1 um, as the bench ``devices`` prints them at \|Vgs\| = 1.2 V and \|Vds\| = 0.6 V, are in volts:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - tt_m40
+     - tt_27
+     - tt_125
+     - ss_m40
+     - ss_27
+     - ss_125
+     - ff_m40
+     - ff_27
+     - ff_125
+   * - nfet
+     - 0.650
+     - 0.590
+     - 0.501
+     - 0.666
+     - 0.605
+     - 0.516
+     - 0.634
+     - 0.574
+     - 0.486
+   * - pfet
+     - 1.127
+     - 1.022
+     - 0.869
+     - 1.139
+     - 1.034
+     - 0.881
+     - 1.115
+     - 1.010
+     - 0.857
+
+At 1 uA/um and tt_27 the gate-referred noise density at 100 kHz is 26.1 nV/sqrt(Hz) for the pfet of L = 1 um, 18.8 of it flicker noise, and 40.7 nV/sqrt(Hz) for the nfet of L = 4 um, 31.3 of it flicker noise. Four fingers in parallel at 0.25 uA/um each, the W = 20 um, L = 1 um devices at 5 uA of the OTA's first probe, give 34.1 nV/sqrt(Hz) for the nfet and 17.0 nV/sqrt(Hz) for the pfet.
