@@ -2,19 +2,31 @@ gate sweeps of the core devices for the gm/Id tables
 
 .include header.spice
 
-* one finger of W = 5 um at each length, body at the source, the pfet mirrored below ground
+* one finger of W = 5 um and one of W = 1 um at each length, body at the source, the pfet mirrored below ground
 xn0p5 ndrain ngate 0 0 sky130_fd_pr__nfet_01v8 w=5 l=0.5 nf=1
 xn1 ndrain ngate 0 0 sky130_fd_pr__nfet_01v8 w=5 l=1 nf=1
 xn2 ndrain ngate 0 0 sky130_fd_pr__nfet_01v8 w=5 l=2 nf=1
 xn4 ndrain ngate 0 0 sky130_fd_pr__nfet_01v8 w=5 l=4 nf=1
 xn8 ndrain ngate 0 0 sky130_fd_pr__nfet_01v8 w=5 l=8 nf=1
 xn12 ndrain ngate 0 0 sky130_fd_pr__nfet_01v8 w=5 l=12 nf=1
+xnw0p5 ndrain ngate 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1
+xnw1 ndrain ngate 0 0 sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1
+xnw2 ndrain ngate 0 0 sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1
+xnw4 ndrain ngate 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1
+xnw8 ndrain ngate 0 0 sky130_fd_pr__nfet_01v8 w=1 l=8 nf=1
+xnw12 ndrain ngate 0 0 sky130_fd_pr__nfet_01v8 w=1 l=12 nf=1
 xp0p5 pdrain pgate 0 0 sky130_fd_pr__pfet_01v8 w=5 l=0.5 nf=1
 xp1 pdrain pgate 0 0 sky130_fd_pr__pfet_01v8 w=5 l=1 nf=1
 xp2 pdrain pgate 0 0 sky130_fd_pr__pfet_01v8 w=5 l=2 nf=1
 xp4 pdrain pgate 0 0 sky130_fd_pr__pfet_01v8 w=5 l=4 nf=1
 xp8 pdrain pgate 0 0 sky130_fd_pr__pfet_01v8 w=5 l=8 nf=1
 xp12 pdrain pgate 0 0 sky130_fd_pr__pfet_01v8 w=5 l=12 nf=1
+xpw0p5 pdrain pgate 0 0 sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1
+xpw1 pdrain pgate 0 0 sky130_fd_pr__pfet_01v8 w=1 l=1 nf=1
+xpw2 pdrain pgate 0 0 sky130_fd_pr__pfet_01v8 w=1 l=2 nf=1
+xpw4 pdrain pgate 0 0 sky130_fd_pr__pfet_01v8 w=1 l=4 nf=1
+xpw8 pdrain pgate 0 0 sky130_fd_pr__pfet_01v8 w=1 l=8 nf=1
+xpw12 pdrain pgate 0 0 sky130_fd_pr__pfet_01v8 w=1 l=12 nf=1
 vgate ngate 0 0
 vdrain ndrain 0 0.15
 egate pgate 0 ngate 0 -1
@@ -37,6 +49,19 @@ save @m.xp4.msky130_fd_pr__pfet_01v8[id] @m.xp4.msky130_fd_pr__pfet_01v8[gm] @m.
 save @m.xp8.msky130_fd_pr__pfet_01v8[id] @m.xp8.msky130_fd_pr__pfet_01v8[gm] @m.xp8.msky130_fd_pr__pfet_01v8[gds] @m.xp8.msky130_fd_pr__pfet_01v8[gmbs] @m.xp8.msky130_fd_pr__pfet_01v8[vth] @m.xp8.msky130_fd_pr__pfet_01v8[vdsat] @m.xp8.msky130_fd_pr__pfet_01v8[cgg]
 save @m.xp12.msky130_fd_pr__pfet_01v8[id] @m.xp12.msky130_fd_pr__pfet_01v8[gm] @m.xp12.msky130_fd_pr__pfet_01v8[gds] @m.xp12.msky130_fd_pr__pfet_01v8[gmbs] @m.xp12.msky130_fd_pr__pfet_01v8[vth] @m.xp12.msky130_fd_pr__pfet_01v8[vdsat] @m.xp12.msky130_fd_pr__pfet_01v8[cgg]
 
+save @m.xnw0p5.msky130_fd_pr__nfet_01v8[id] @m.xnw0p5.msky130_fd_pr__nfet_01v8[gm] @m.xnw0p5.msky130_fd_pr__nfet_01v8[gds] @m.xnw0p5.msky130_fd_pr__nfet_01v8[gmbs] @m.xnw0p5.msky130_fd_pr__nfet_01v8[vth] @m.xnw0p5.msky130_fd_pr__nfet_01v8[vdsat] @m.xnw0p5.msky130_fd_pr__nfet_01v8[cgg]
+save @m.xnw1.msky130_fd_pr__nfet_01v8[id] @m.xnw1.msky130_fd_pr__nfet_01v8[gm] @m.xnw1.msky130_fd_pr__nfet_01v8[gds] @m.xnw1.msky130_fd_pr__nfet_01v8[gmbs] @m.xnw1.msky130_fd_pr__nfet_01v8[vth] @m.xnw1.msky130_fd_pr__nfet_01v8[vdsat] @m.xnw1.msky130_fd_pr__nfet_01v8[cgg]
+save @m.xnw2.msky130_fd_pr__nfet_01v8[id] @m.xnw2.msky130_fd_pr__nfet_01v8[gm] @m.xnw2.msky130_fd_pr__nfet_01v8[gds] @m.xnw2.msky130_fd_pr__nfet_01v8[gmbs] @m.xnw2.msky130_fd_pr__nfet_01v8[vth] @m.xnw2.msky130_fd_pr__nfet_01v8[vdsat] @m.xnw2.msky130_fd_pr__nfet_01v8[cgg]
+save @m.xnw4.msky130_fd_pr__nfet_01v8[id] @m.xnw4.msky130_fd_pr__nfet_01v8[gm] @m.xnw4.msky130_fd_pr__nfet_01v8[gds] @m.xnw4.msky130_fd_pr__nfet_01v8[gmbs] @m.xnw4.msky130_fd_pr__nfet_01v8[vth] @m.xnw4.msky130_fd_pr__nfet_01v8[vdsat] @m.xnw4.msky130_fd_pr__nfet_01v8[cgg]
+save @m.xnw8.msky130_fd_pr__nfet_01v8[id] @m.xnw8.msky130_fd_pr__nfet_01v8[gm] @m.xnw8.msky130_fd_pr__nfet_01v8[gds] @m.xnw8.msky130_fd_pr__nfet_01v8[gmbs] @m.xnw8.msky130_fd_pr__nfet_01v8[vth] @m.xnw8.msky130_fd_pr__nfet_01v8[vdsat] @m.xnw8.msky130_fd_pr__nfet_01v8[cgg]
+save @m.xnw12.msky130_fd_pr__nfet_01v8[id] @m.xnw12.msky130_fd_pr__nfet_01v8[gm] @m.xnw12.msky130_fd_pr__nfet_01v8[gds] @m.xnw12.msky130_fd_pr__nfet_01v8[gmbs] @m.xnw12.msky130_fd_pr__nfet_01v8[vth] @m.xnw12.msky130_fd_pr__nfet_01v8[vdsat] @m.xnw12.msky130_fd_pr__nfet_01v8[cgg]
+save @m.xpw0p5.msky130_fd_pr__pfet_01v8[id] @m.xpw0p5.msky130_fd_pr__pfet_01v8[gm] @m.xpw0p5.msky130_fd_pr__pfet_01v8[gds] @m.xpw0p5.msky130_fd_pr__pfet_01v8[gmbs] @m.xpw0p5.msky130_fd_pr__pfet_01v8[vth] @m.xpw0p5.msky130_fd_pr__pfet_01v8[vdsat] @m.xpw0p5.msky130_fd_pr__pfet_01v8[cgg]
+save @m.xpw1.msky130_fd_pr__pfet_01v8[id] @m.xpw1.msky130_fd_pr__pfet_01v8[gm] @m.xpw1.msky130_fd_pr__pfet_01v8[gds] @m.xpw1.msky130_fd_pr__pfet_01v8[gmbs] @m.xpw1.msky130_fd_pr__pfet_01v8[vth] @m.xpw1.msky130_fd_pr__pfet_01v8[vdsat] @m.xpw1.msky130_fd_pr__pfet_01v8[cgg]
+save @m.xpw2.msky130_fd_pr__pfet_01v8[id] @m.xpw2.msky130_fd_pr__pfet_01v8[gm] @m.xpw2.msky130_fd_pr__pfet_01v8[gds] @m.xpw2.msky130_fd_pr__pfet_01v8[gmbs] @m.xpw2.msky130_fd_pr__pfet_01v8[vth] @m.xpw2.msky130_fd_pr__pfet_01v8[vdsat] @m.xpw2.msky130_fd_pr__pfet_01v8[cgg]
+save @m.xpw4.msky130_fd_pr__pfet_01v8[id] @m.xpw4.msky130_fd_pr__pfet_01v8[gm] @m.xpw4.msky130_fd_pr__pfet_01v8[gds] @m.xpw4.msky130_fd_pr__pfet_01v8[gmbs] @m.xpw4.msky130_fd_pr__pfet_01v8[vth] @m.xpw4.msky130_fd_pr__pfet_01v8[vdsat] @m.xpw4.msky130_fd_pr__pfet_01v8[cgg]
+save @m.xpw8.msky130_fd_pr__pfet_01v8[id] @m.xpw8.msky130_fd_pr__pfet_01v8[gm] @m.xpw8.msky130_fd_pr__pfet_01v8[gds] @m.xpw8.msky130_fd_pr__pfet_01v8[gmbs] @m.xpw8.msky130_fd_pr__pfet_01v8[vth] @m.xpw8.msky130_fd_pr__pfet_01v8[vdsat] @m.xpw8.msky130_fd_pr__pfet_01v8[cgg]
+save @m.xpw12.msky130_fd_pr__pfet_01v8[id] @m.xpw12.msky130_fd_pr__pfet_01v8[gm] @m.xpw12.msky130_fd_pr__pfet_01v8[gds] @m.xpw12.msky130_fd_pr__pfet_01v8[gmbs] @m.xpw12.msky130_fd_pr__pfet_01v8[vth] @m.xpw12.msky130_fd_pr__pfet_01v8[vdsat] @m.xpw12.msky130_fd_pr__pfet_01v8[cgg]
+
 alter vdrain dc = 0.15
 dc vgate 0 1.8 0.01
 wrdata sweep_0v15.txt all
@@ -52,5 +77,13 @@ wrdata sweep_0v6.txt all
 alter vdrain dc = 0.9
 dc vgate 0 1.8 0.01
 wrdata sweep_0v9.txt all
+
+alter vdrain dc = 1.2
+dc vgate 0 1.8 0.01
+wrdata sweep_1v2.txt all
+
+alter vdrain dc = 1.5
+dc vgate 0 1.8 0.01
+wrdata sweep_1v5.txt all
 .endc
 .end

@@ -41,7 +41,7 @@ The twelve findings come from *Design review of the plan*. The figures in the fa
      - NMOS folding sinks of 9 µA with a gm close to the pair's add 34.8 nV/√Hz each at their gates. The input-referred total is 50 nV/√Hz at tt_27 and 43 to 57 nV/√Hz over the corners.
      - serious
      - ``design/ota.tcl`` budgets the noise of every device and holds gm_sink/gm_pair to 0.4 or less with long, narrow sinks in strong inversion. More OTA current is allowed when its reason is recorded.
-     - ``ota_noise`` at all 15 corners, and the per-device shares of the sizing script against the ``.noise`` contributions at tt_27, within 20 %. Not built yet: ``brief:bench:ota_noise``, ``brief:test:ota_noise_shares``.
+     - ``ota_noise`` at all 15 corners, and the per-device shares of the sizing script against the ``.noise`` contributions at tt_27, within 20 %. The bench is built and reads the noise of a test stand-in within 5 % in ``tests/otabench.test``, and the OTA is not built yet. Not built yet: ``brief:test:ota_noise_shares``.
    * - 5
      - The tail current source is in triode at -40 °C.
      - With ``vcmi`` = 0.55 V the common source of the pair sits at 1.73 V at sf_m40, which leaves the tail 55 to 150 mV. A 10 µA tail then delivers 5.5 µA and settling takes 1.52 µs.
@@ -77,7 +77,7 @@ The twelve findings come from *Design review of the plan*. The figures in the fa
      - Under a stiff common-mode servo a single probe in one feedback path reads T ≈ 1 + 2·Tdm, 6 dB high, so a 63 dB OTA reads 69 dB and passes the 66 dB row.
      - minor
      - Probes sit in both feedback paths and are split into differential and common mode.
-     - Tightening the bench servo tenfold moves ``gain_min_db`` by less than 0.1 dB. Not built yet: ``brief:bench:ota_gain``, ``brief:test:ota_gain_servo``.
+     - Tightening the bench servo tenfold moves ``gain_min_db`` by less than 0.1 dB. This is case ``gain-servo`` of ``tests/otabench.test``, run on a test stand-in, and case ``gain-single-probe`` shows the single probe reading 6 dB high under a stiff common-mode loop. The OTA itself is not built yet.
    * - 11
      - The kT/C noise was counted once per cycle.
      - Bottom-plate sampling takes a kT/C sample in both phases, 4kT(C1+C3)/C1² = 121 µV rms per cycle instead of 86 µV. At ff_125 with the cap-low corner and the OTA noise of the kit's models, the SNR falls to 78.6 dB.

@@ -6,14 +6,14 @@ The OTA is sized by hand analysis from tables of the two core devices, ``sky130_
 Contents
 --------
 
-Every table describes one finger of W = 5 um with nf = 1, the form in which the schematics write their devices, at L = 0.5, 1, 2, 4, 8 and 12 um. The body is tied to the source, and drain and source areas are left out as in the schematics. The corners are tt, ss and ff at -40, 27 and 125 C, named ``tt_m40`` to ``ff_125`` as in the specification. The resistor and capacitor corners that ss and ff carry there do not act on the MOS models. For the pfet every voltage, the current and the threshold are given as magnitudes, so that both devices read alike.
+Every table describes one finger with nf = 1, the form in which the schematics write their devices, at L = 0.5, 1, 2, 4, 8 and 12 um. Fingers of W = 5 um serve the signal devices and fingers of W = 1 um the narrow bias devices, whose thresholds differ from the wide ones by up to 90 mV, so every finger of the OTA is 1 um or 5 um wide. The body is tied to the source, and drain and source areas are left out as in the schematics. The corners are tt, ss and ff at -40, 27 and 125 C, named ``tt_m40`` to ``ff_125`` as in the specification. The resistor and capacitor corners that ss and ff carry there do not act on the MOS models. For the pfet every voltage, the current and the threshold are given as magnitudes, so that both devices read alike.
 
 Each file begins with a line saying that it is generated and by which command, followed by header lines of the form ``# KEY VALUE``. The keys are ``device``, ``corner``, ``width_um``, ``columns`` and ``note``.
 
 Sweep tables
 ~~~~~~~~~~~~
 
-``design/tables/DEVICE_CORNER.txt``, for example ``nfet_tt_27.txt``, holds \|Vgs\| from 0 to 1.8 V at \|Vds\| = 0.15, 0.3, 0.6 and 0.9 V for the six lengths. The deck sweeps \|Vgs\| in 10 mV steps. The tables keep every second point, 20 mV apart, with four significant digits, so that the 18 files take 3.0 MB together.
+``design/tables/DEVICE_CORNER.txt``, for example ``nfet_tt_27.txt``, holds the 5 um finger and ``DEVICE_w1_CORNER.txt`` the 1 um finger. Each holds \|Vgs\| from 0 to 1.8 V at \|Vds\| = 0.15, 0.3, 0.6, 0.9, 1.2 and 1.5 V for the six lengths. The deck sweeps \|Vgs\| in 10 mV steps. The wide tables keep every second point, 20 mV apart, and the narrow ones every fourth, 40 mV apart, with four significant digits, so that the 36 files take 6.8 MB together.
 
 .. list-table::
    :header-rows: 1
@@ -104,7 +104,7 @@ The generator needs ``signoff`` and ``ngspice`` and stops with an error if eithe
    * - ``benches/devices.sp``
      - bench that ``signoff`` runs for the model header
 
-The last run on this machine took 34.9 s, of which the ``signoff`` run took about 4 s.
+The last run on this machine took 38.9 s, of which the ``signoff`` run took about 4 s.
 
 Reading the tables
 ------------------
@@ -116,12 +116,12 @@ Another Tcl script reads the tables with ``source design/tables.tcl``, run at th
 
    * - Procedure
      - Returns
-   * - ``tables::lookup DEVICE CORNER L VDS BY VALUE``
-     - the sweep quantities ``vgs id gm gds gmb vth vdsat cgg`` and ``idw`` (uA/um) and ``gmid`` (1/V) at Id/W = VALUE (``BY`` is ``idw``) or gm/Id = VALUE (``BY`` is ``gmid``), from ``design/tables/``, read once
+   * - ``tables::lookup DEVICE CORNER L VDS BY VALUE ?FINGER?``
+     - the sweep quantities ``vgs id gm gds gmb vth vdsat cgg`` of one finger of FINGER um (5 when left out, or 1), and ``idw`` (uA/um) and ``gmid`` (1/V), at Id/W = VALUE (``BY`` is ``idw``) or gm/Id = VALUE (``BY`` is ``gmid``), from ``design/tables/``, read once
    * - ``tables::noise DEVICE CORNER L IDW``
      - ``idw vgs gm total flicker`` of the noise table at Id/W = IDW, noise in nV/sqrt(Hz)
-   * - ``tables::sweep DEVICE CORNER``
-     - the sweep table of a device and corner, read once
+   * - ``tables::sweep DEVICE CORNER ?FINGER?``
+     - the sweep table of a device, corner and finger width, read once
    * - ``tables::load FILE``, ``tables::loadnoise FILE``
      - a sweep or noise table read from any file
    * - ``tables::at TABLE L VDS BY VALUE``, ``tables::noiseat TABLE DEVICE CORNER L IDW``
@@ -129,7 +129,7 @@ Another Tcl script reads the tables with ``source design/tables.tcl``, run at th
 
 Quantities are interpolated linearly in Id/W or gm/Id between the two neighbouring rows of a curve, and linearly in \|Vds\| between the two neighbouring drain voltages. L must be one of the table's six lengths, since the quantities do not vary linearly between them.
 
-A table file that is missing, does not say on its first line that it is generated, has a line that is neither a known header line nor a row of numbers of the right count, holds other columns, or has a curve whose current does not rise with \|Vgs\| is refused with an error. So is a look-up at a length that the table does not hold, a drain voltage or a current outside the table's range, or a noise point that was left out.
+A table file that is missing, does not say on its first line that it is generated, has a line that is neither a known header line nor a row of numbers of the right count, holds other columns, or has a curve whose current does not rise with \|Vgs\| is refused with an error. So is a look-up of a finger width that no table holds, at a length that the table does not hold, a drain voltage or a current outside the table's range, or a noise point that was left out.
 
 gm/Id is not a single-valued key everywhere. In deep weak inversion it is flat within the table's four digits, and the pfet's gm/Id rises again by up to 6 % at the onset of moderate inversion, between \|Vgs\| of about 0.96 and 1.10 V at -40 and 27 C. A gm/Id look-up met at more than one place along the curve is therefore refused with the gate voltages at which it is met, and such a point is looked up by Id/W instead.
 
