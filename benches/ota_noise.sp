@@ -59,6 +59,8 @@ set num_threads=1
 op
 let missed = abs(v(outp)-v(outn))
 let drift = abs((v(outp)+v(outn))/2-const.vcm)
+let supply = -i(vsupply)*1e6
+echo "idd_ua = $&supply"
 if missed > 1m | drift > 1m
   echo "ota_noise: output held at $&missed V differential and $&drift V off common mode"
 else

@@ -286,6 +286,26 @@ proc ota::limit {vds} {
     return [expr {min(1.5, max(0.15, $vds))}]
 }
 
+# DC gain in dB and the two booster gains, from gm and gds of the devices
+# A booster's output sees its mirror in parallel with its own cascode, whose
+# resistance is the cascode gain over the sink's conductance.
+proc ota::gain {p} {
+    foreach name {XPA XSA XCA XQA XUA XBNP XBNS XBNC XBNM XBPP XBPS XBPC XBPM} {
+        foreach key {gm gds} {
+            if {![dict exists $p $name $key]} {
+                error "the operating point has no $key of $name"
+            }
+            set $key.$name [dict get $p $name $key]
+        }
+    }
+    set boostn [expr {${gm.XBNP} / (${gds.XBNM} + ${gds.XBNC} * ${gds.XBNS} / ${gm.XBNC})}]
+    set boostp [expr {${gm.XBPP} / (${gds.XBPM} + ${gds.XBPC} * ${gds.XBPS} / ${gm.XBPC})}]
+    set rn [expr {${gm.XCA} / ${gds.XCA} / (${gds.XSA} + ${gds.XPA}) * (1.0 + $boostn)}]
+    set rp [expr {${gm.XQA} / ${gds.XQA} / ${gds.XUA} * (1.0 + $boostp)}]
+    set rout [expr {$rn * $rp / ($rn + $rp)}]
+    return [list [expr {20.0 * log10(${gm.XPA} * $rout)}] $boostn $boostp]
+}
+
 # small-signal figures at one corner
 proc ota::figures {sizes corner} {
     variable beta
@@ -299,19 +319,8 @@ proc ota::figures {sizes corner} {
     set sizes [dict get $s sizes]
     set pi 3.141592653589793
 
-    # boosters and output resistance
-    # A booster's output sees its mirror in parallel with its own cascode,
-    # whose resistance is the cascode gain over the sink's conductance.
-    set boostn [expr {[dict get $p XBNP gm] / ([dict get $p XBNM gds] \
-        + [dict get $p XBNC gds] * [dict get $p XBNS gds] / [dict get $p XBNC gm])}]
-    set boostp [expr {[dict get $p XBPP gm] / ([dict get $p XBPM gds] \
-        + [dict get $p XBPC gds] * [dict get $p XBPS gds] / [dict get $p XBPC gm])}]
-    set rn [expr {[dict get $p XCA gm] / [dict get $p XCA gds] \
-        / ([dict get $p XSA gds] + [dict get $p XPA gds]) * (1.0 + $boostn)}]
-    set rp [expr {[dict get $p XQA gm] / [dict get $p XQA gds] / [dict get $p XUA gds] * (1.0 + $boostp)}]
-    set rout [expr {$rn * $rp / ($rn + $rp)}]
+    lassign [gain $p] gain boostn boostp
     set gm [dict get $p XPA gm]
-    set gain [expr {20.0 * log10($gm * $rout)}]
 
     # bandwidth, poles and settling
     set cload [expr {$load + $feedback * (1.0 - $beta)}]
@@ -407,19 +416,25 @@ proc ota::report {} {
     dict for {name share} [dict get $t shares] {
         lappend lines [format "%-6s %6.2f %6.2f %6.2f" $name {*}$share]
     }
-    lappend lines "" [format "%-7s %7s %7s %8s %8s %6s %9s %9s %7s %7s %6s %6s" corner gain_db noise_nv \
-        bgbw_mhz pole_mhz pm_deg boostn_mhz boostp_mhz settle_us refn refp spare]
+    lappend lines "" [format "%-7s %7s %8s %8s %8s %6s %10s %10s %9s" corner gain_db noise_nv \
+        bgbw_mhz pole_mhz pm_deg boostn_mhz boostp_mhz settle_us]
+    set stacks [list "" "headroom over saturation (mV)" \
+        [format "%-7s %6s %6s %6s %6s %6s %6s %6s %6s" corner refn_v refp_v source tail sink top ncasc pcasc]]
     foreach corner $corners {
         set f [figures $sizes $corner]
         window nmos [dict get $f boostern] [dict get $f closed] [dict get $f pole] $corner
         window pmos [dict get $f boosterp] [dict get $f closed] [dict get $f pole] $corner
-        set spare [tcl::mathfunc::min {*}[dict values [dict get $f stacks spares]]]
-        lappend lines [format "%-7s %7.1f %7.2f %8.2f %8.1f %6.1f %9.2f %9.2f %7.2f %7.3f %6.3f %6.3f" $corner \
+        lappend lines [format "%-7s %7.1f %8.2f %8.2f %8.1f %6.1f %10.2f %10.2f %9.2f" $corner \
             [dict get $f gain] [dict get $f noise] [expr {[dict get $f closed] / 1e6}] \
             [expr {[dict get $f pole] / 1e6}] [dict get $f margin] [expr {[dict get $f boostern] / 1e6}] \
-            [expr {[dict get $f boosterp] / 1e6}] [expr {[dict get $f settle] * 1e6}] \
-            [dict get $f stacks refn] [dict get $f stacks refp] $spare]
+            [expr {[dict get $f boosterp] / 1e6}] [expr {[dict get $f settle] * 1e6}]]
+        set spares [dict get $f stacks spares]
+        lappend stacks [format "%-7s %6.3f %6.3f %6.3f %6.0f %6.0f %6.0f %6.0f %6.0f" $corner \
+            [dict get $f stacks refn] [dict get $f stacks refp] [dict get $f stacks source] \
+            {*}[lmap name {tail sink "top source" "nmos cascode" "pmos cascode"} {
+                expr {[dict get $spares $name] * 1e3}}]]
     }
+    lappend lines {*}$stacks
     lappend lines "" [format "supply current %.1f uA, output swing %.2f V differential with every stack %.0f mV over saturation" \
         [expr {[supply $sizes] * 1e6}] $ota::swing [expr {$ota::margin * 1e3}]]
     return [list $sizes [join $lines \n]]

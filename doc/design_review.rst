@@ -1,7 +1,7 @@
 Design review
 =============
 
-This document lists the faults found in the plan of the converter and the sensor front end, *Thetra architecture*, with the failing case, the severity, the fix and the test or run that covers each of them. The converter core, the OTA, the comparators, the sensor front end, their benches and the behavioural loop are not built yet. Every test named here that does not exist yet stands as a ``brief:`` row of ``signoff/pending``.
+This document lists the faults found in the plan of the converter and the sensor front end, *Thetra architecture*, with the failing case, the severity, the fix and the test or run that covers each of them. The converter core, the comparators, the sensor front end, their benches and the behavioural loop are not built yet, and the OTA exists as a schematic only. Every test named here that does not exist yet stands as a ``brief:`` row of ``signoff/pending``.
 
 Findings of the first review
 ----------------------------
@@ -41,13 +41,13 @@ The twelve findings come from *Design review of the plan*. The figures in the fa
      - NMOS folding sinks of 9 µA with a gm close to the pair's add 34.8 nV/√Hz each at their gates. The input-referred total is 50 nV/√Hz at tt_27 and 43 to 57 nV/√Hz over the corners.
      - serious
      - ``design/ota.tcl`` budgets the noise of every device and holds gm_sink/gm_pair to 0.4 or less with long, narrow sinks in strong inversion. More OTA current is allowed when its reason is recorded.
-     - ``ota_noise`` at all 15 corners, and the per-device shares of the sizing script against the ``.noise`` contributions at tt_27, within 20 %. The bench is built and reads the noise of a test stand-in within 5 % in ``tests/otabench.test``, and the OTA is not built yet. Not built yet: ``brief:test:ota_noise_shares``.
+     - ``ota_noise`` at all 15 corners in ``signoff run``, 15.5 to 24.6 nV/√Hz on the schematic, and case ``noise-shares`` of ``tests/ota.test``, which holds the sizing script's shares of pair, sinks and upper sources within 20 % of the ``.noise`` contributions at tt_27. The sinks' gm is 0.67 of the pair's, above the 0.4 of the fix, and the OTA draws 57 uA for the noise, as the document *OTA* records.
    * - 5
      - The tail current source is in triode at -40 °C.
      - With ``vcmi`` = 0.55 V the common source of the pair sits at 1.73 V at sf_m40, which leaves the tail 55 to 150 mV. A 10 µA tail then delivers 5.5 µA and settling takes 1.52 µs.
      - serious
      - ``vcmi`` is 0.3 V, and the pair sits in its own n-well tied to its common source.
-     - The headroom table of the sizing script at 15 corners, failing below Vdsat + 50 mV, and ``settle`` at sf_m40. Not built yet: ``brief:test:ota_headroom``, ``brief:bench:settle``. Case 1 of the second review shows that the summing nodes can settle well above ``vcmi``.
+     - The headroom table of ``design/ota.tcl`` at 15 corners, which fails below Vdsat + 50 mV (cases ``headroom-at-limit`` and ``headroom-past-limit`` of ``tests/ota.test``), and ``settle`` at sf_m40. Not built yet: ``brief:bench:settle``. Case 1 of the second review shows that the summing nodes can settle well above ``vcmi``.
    * - 6
      - Slewing and switch poles were left out of the settling estimate.
      - A rising output slews on the 4 µA output branch, not the 10 µA tail, which takes 0.28 µs. A ``vcm`` switch sized as in the thesis, section 4.3.2 (table 4.2), has 54 kΩ at 0.9 V and 128 kΩ at 0.95 V at ss_m40. Settling then reaches 1.57 µs against the 1.5 µs row.
@@ -77,7 +77,7 @@ The twelve findings come from *Design review of the plan*. The figures in the fa
      - Under a stiff common-mode servo a single probe in one feedback path reads T ≈ 1 + 2·Tdm, 6 dB high, so a 63 dB OTA reads 69 dB and passes the 66 dB row.
      - minor
      - Probes sit in both feedback paths and are split into differential and common mode.
-     - Tightening the bench servo tenfold moves ``gain_min_db`` by less than 0.1 dB. This is case ``gain-servo`` of ``tests/otabench.test``, run on a test stand-in, and case ``gain-single-probe`` shows the single probe reading 6 dB high under a stiff common-mode loop. The OTA itself is not built yet.
+     - Tightening the bench servo tenfold moves ``gain_min_db`` by less than 0.1 dB, on the OTA's schematic at tt_27 (case ``gain-servo`` of ``tests/ota.test``) and on a test stand-in (case ``gain-servo`` of ``tests/otabench.test``). Case ``gain-single-probe`` of the latter shows the single probe reading 6 dB high under a stiff common-mode loop.
    * - 11
      - The kT/C noise was counted once per cycle.
      - Bottom-plate sampling takes a kT/C sample in both phases, 4kT(C1+C3)/C1² = 121 µV rms per cycle instead of 86 µV. At ff_125 with the cap-low corner and the OTA noise of the kit's models, the SNR falls to 78.6 dB.
@@ -107,7 +107,7 @@ A second reading of the plan found three more cases. They were found by reading,
      - Shown by ``design/input_common_mode.sp``. The closed form of the case holds, and shorting the bottom plates of C1 in the transfer phase removes the shift. The fix is a rule for ``adc_core``, which is not built yet.
      - ``brief:case:input_cm_range_ends``
    * - 2, OTA offset uses up the RSD redundancy
-     - Open. The arithmetic of the case holds, and the behavioural loop that would show it is not built yet.
+     - Open. The arithmetic of the case holds. The OTA's input pair has 80 um² of gate per device, twice the 40 um² that the 5 mV (3 sigma) target needs, but neither the offset bench nor the behavioural loop that would show the case is built yet.
      - ``brief:bench:ota_offset``, ``brief:case:dnl_ota_offset``
    * - 3, PNP saturation-current mismatch stays in dVBE
      - Confirmed by computation and by the kit's model, whose own mismatch already exceeds the row. The fix is a rule for ``sensor_frontend``, which is not built yet.

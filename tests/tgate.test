@@ -74,7 +74,12 @@ namespace eval tgate {
         close $fd
         file copy -force [file join $::root spice tgate_w10l0p15x2.spice] [file join $folder switch.spice]
         file copy -force [file join $::root tests cases tgate_second_route.sp] $folder
-        set output [exec sh -c {cd "$1" && ngspice -b tgate_second_route.sp 2>&1} sh $folder]
+        set startup [file join [file dirname [file dirname [file dirname [file dirname $run]]]] spice]
+        if {![file readable [file join $startup .spiceinit]]} {
+            error "the signoff run left no start-up file in $startup"
+        }
+        set output [exec sh -c {cd "$1" && SPICE_USERINIT_DIR="$2" ngspice -b tgate_second_route.sp 2>&1} \
+            sh $folder [file normalize $startup]]
         set bench [figures [readfile [file join $run run.log]]]
         set routes [figures $output]
         return [list \

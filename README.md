@@ -22,10 +22,11 @@ The last line of `signoff` is its verdict. Only `SIGNOFF PASS` means signed off.
 | `layout/` | one script per cell, each building the cell from `lib/` |
 | `spice/` | hand-written schematic netlists, one per cell |
 | `checks/` | the project's own checks on layouts and assignment tables |
+| `design/` | hand analysis in Tcl: the device tables, the OTA's sizing and study decks |
 | `benches/` | ngspice decks that `signoff sim` runs on the extracted cells |
 | `model/` | Tcl models that the benches' scripts run, such as the reader of capacitor values |
 | `signoff/` | the `signoff` configuration, the locked specification and the pending list |
 | `tests/` | the project's tests (`tests/all.tcl`) and the inputs they write |
-| `doc/` | the reference manual and the design review |
+| `doc/` | the reference manual (library, device tables, OTA, benches) and the design review |
 
 `make layout` writes `build/mag/` and `build/gds/`. Nothing under `build/` is committed. `.ci/run` installs what is missing, runs the tests, builds everything, runs the layout check and `signoff` whole, and prints the pending list.
