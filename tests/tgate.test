@@ -74,7 +74,7 @@ namespace eval tgate {
         close $fd
         file copy -force [file join $::root spice tgate_w10l0p15x2.spice] [file join $folder switch.spice]
         file copy -force [file join $::root tests cases tgate_second_route.sp] $folder
-        set startup [file join [file dirname [file dirname [file dirname [file dirname $run]]]] spice]
+        set startup [file join [file dirname [file dirname [file dirname $run]]] spice]
         if {![file readable [file join $startup .spiceinit]]} {
             error "the signoff run left no start-up file in $startup"
         }
