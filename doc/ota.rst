@@ -275,3 +275,5 @@ The OTA draws 56 to 57 uA with its reference, against about 20 uA in the plan. T
 The sinks' thermal noise, referred to the input by their gm over the pair's, is the largest share, and their gm cannot fall further without taking the NMOS cascode's headroom at a 0.5 V output. The final design takes a 36 uA tail with sinks of 45/12 um, 4 uA branches, and bias, references and boosters of about 11 uA in all. That leaves 3 uA of the 60 uA supply row for the comparators, switch drivers and CMFB of the core.
 
 The short form of ``ota_gain`` takes about 14 s a corner on this machine against the plan's 10 s, because each of its 17 levels solves the operating point three times with gmin stepping.
+
+The plan's fault that cuts the tail width by four is meant to fail the gain row. With the tail at w = 1.25 um instead of 5 um, ``signoff sim signoff/thetra.toml ota_gain --schematic`` on a copy of the project read 121.5 dB at sf_125, the least of the 15 corners, against the 66 dB row. The boosted cascodes keep the gain far above the row however the tail is cut within reason, so that fault is expected to stay uncaught, and it is not entered before the layout exists and the row can judge it.
