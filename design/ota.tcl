@@ -9,10 +9,8 @@ namespace eval ota {
     variable feedback 1.5e-12
     variable swing 0.8
     variable margin 0.05
-    variable frequency 1e5
     # gate-drain overlap per um of width, the kit's cgdo of 0.24 to 0.31 fF/um
     variable overlap 0.3e-15
-    variable boltzmann 1.380649e-23
     variable corners {tt_m40 tt_27 tt_125 ss_m40 ss_27 ss_125 ff_m40 ff_27 ff_125
                       sf_m40 sf_27 sf_125 fs_m40 fs_27 fs_125}
 
@@ -313,7 +311,6 @@ proc ota::figures {sizes corner} {
     variable feedback
     variable branch
     variable swing
-    variable frequency
     set s [stacks $sizes $corner]
     set p [dict get $s points]
     set sizes [dict get $s sizes]
@@ -399,7 +396,6 @@ proc ota::sizes {sizes} {
 
 proc ota::report {} {
     variable corners
-    variable frequency
     set sizes [size]
     set lines {}
     lappend lines "device sizes and operating points at tt_27"
