@@ -456,60 +456,48 @@ proc matching::check {file folder} {
     } message]} {
         return [list 1 "$name: fail: $message"]
     }
+    switch -- $class {
+        pnparray {set units [oftype $devices pnp_*]; set noun "bipolar units"}
+        mimarray {set units [oftype $devices cap_mim_*]; set noun "capacitor units"}
+        default  {set units [mos $devices]; set noun transistors}
+    }
+    if {[llength $units] == 0 && $class ne "tgate"} {
+        return [list 1 "$name: $class fail: no $noun"]
+    }
+
+    # class checks, then the ring of those that have one
     set faults {}
     set notes {}
     switch -- $class {
         diffpair - mirror {
-            set transistors [mos $devices]
-            if {[llength $transistors] == 0} {
-                lappend faults "no transistors"
-            } else {
-                lassign [dummies $layers $transistors] found count
-                lappend faults {*}$found
-                lappend notes "$count end dummies"
-                set type [expr {[string match n* [dict get [lindex $transistors 0] type]] ? "p" : "n"}]
-                lappend faults {*}[ring $layers $type $transistors]
-                lappend notes "[llength $transistors] transistors in a closed $type-tap ring"
-            }
+            lassign [dummies $layers $units] found count
+            lappend faults {*}$found
+            lappend notes "$count end dummies"
+            set type [expr {[string match n* [dict get [lindex $units 0] type]] ? "p" : "n"}]
         }
-        ptapring - dnwring {
-            set transistors [mos $devices]
-            set type [expr {$class eq "ptapring" ? "p" : "n"}]
-            if {[llength $transistors] == 0} {
-                lappend faults "no transistors"
-            } else {
-                lappend faults {*}[ring $layers $type $transistors]
-                lappend notes "[llength $transistors] transistors in a closed $type-tap ring"
-            }
-        }
+        ptapring {set type p}
+        dnwring  {set type n}
         pnparray {
-            set units [oftype $devices pnp_*]
-            if {[llength $units] == 0} {
-                lappend faults "no bipolar units"
-            } else {
-                lassign [emitters $units] found note
-                lappend faults {*}$found
-                lappend notes $note
-                lappend faults {*}[ring $layers p $units]
-                lappend notes "[llength $units] units in a closed p-tap ring"
-            }
+            lassign [emitters $units] found note
+            lappend faults {*}$found
+            lappend notes $note
+            set type p
+            set noun units
         }
         mimarray {
-            set units [oftype $devices cap_mim_*]
-            if {[llength $units] == 0} {
-                lappend faults "no capacitor units"
-            } else {
-                lassign [capacitors $units] found note
-                lappend faults {*}$found
-                lappend notes $note
-            }
-        }
-        tgate {
-            set transistors [mos $devices]
-            lassign [halfdummy $transistors] found note
+            lassign [capacitors $units] found note
             lappend faults {*}$found
             lappend notes $note
         }
+        tgate {
+            lassign [halfdummy $units] found note
+            lappend faults {*}$found
+            lappend notes $note
+        }
+    }
+    if {[info exists type]} {
+        lappend faults {*}[ring $layers $type $units]
+        lappend notes "[llength $units] $noun in a closed $type-tap ring"
     }
     if {[llength $faults]} {
         return [list 1 "$name: $class fail: [join $faults {; }]"]

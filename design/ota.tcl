@@ -149,13 +149,21 @@ proc ota::size {{corner tt_27}} {
     return $sizes
 }
 
+# the greatest of a few round current densities that a curve of the table holds
+proc ota::ceiling {table l vds} {
+    foreach high {9.0 5.0 3.0 2.0 1.0 0.5} {
+        if {![catch {tables::at $table $l $vds idw $high}]} {
+            return $high
+        }
+    }
+    error "the table holds no curve at L = $l um, |Vds| = $vds V up to 0.5 uA/um"
+}
+
 # current of a width at a gate voltage, by bisection on Id/W
 proc ota::bygate {type corner l vds gate width finger} {
     set table [tables::sweep $type [corner $type $corner] $finger]
     set low 1e-4
-    foreach high {9.0 5.0 3.0 2.0 1.0 0.5} {
-        if {![catch {tables::at $table $l $vds idw $high}]} break
-    }
+    set high [ceiling $table $l $vds]
     for {set step 0} {$step < 60} {incr step} {
         set middle [expr {sqrt($low * $high)}]
         if {[dict get [tables::at $table $l $vds idw $middle] vgs] < $gate} {
@@ -171,9 +179,7 @@ proc ota::bygate {type corner l vds gate width finger} {
 proc ota::solve {type l vds current key target finger} {
     set low 0.02
     set table [tables::sweep $type [corner $type tt_27] $finger]
-    foreach high {9.0 5.0 3.0 2.0 1.0 0.5} {
-        if {![catch {tables::at $table $l $vds idw $high}]} break
-    }
+    set high [ceiling $table $l $vds]
     set first [dict get [tables::at $table $l $vds idw $low] $key]
     set last [dict get [tables::at $table $l $vds idw $high] $key]
     if {($first - $target) * ($last - $target) > 0} {

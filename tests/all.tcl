@@ -34,6 +34,17 @@ proc magic {body} {
     return [list $code $output $folder]
 }
 
+# text of a file the tests read
+proc readfile {file} {
+    if {![file readable $file]} {
+        error "$file cannot be read"
+    }
+    set fd [open $file]
+    set text [read $fd]
+    close $fd
+    return $text
+}
+
 # listed misses
 proc misses {} {
     global root

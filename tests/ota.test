@@ -6,15 +6,6 @@ namespace eval otasizing {
     variable config [file join $::root signoff thetra.toml]
     variable sims [file join $::root build signoff]
 
-    proc readfile {file} {
-        if {![file readable $file]} {
-            error "$file cannot be read"
-        }
-        set fd [open $file]
-        set text [read $fd]
-        close $fd
-        return $text
-    }
 
     # the sizing with its tables read from another folder
     proc sizing {folder} {

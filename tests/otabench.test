@@ -3,15 +3,6 @@ namespace eval otabench {
 
     variable run [file join $::root build signoff thetra.sim.tgate_ron spec tgate_ron ss_m40]
 
-    proc readfile {file} {
-        if {![file readable $file]} {
-            error "$file cannot be read"
-        }
-        set fd [open $file]
-        set text [read $fd]
-        close $fd
-        return $text
-    }
 
     # model header of a signoff sim run, the lines before its cells
     proc header {deck} {

@@ -56,15 +56,6 @@ namespace eval tgate {
         return [expr {$value <= $limit}]
     }
 
-    proc readfile {file} {
-        if {![file readable $file]} {
-            error "$file cannot be read"
-        }
-        set fd [open $file]
-        set text [read $fd]
-        close $fd
-        return $text
-    }
 
     # bench figure and both second routes at 0.95 V
     proc routes {run} {
