@@ -34,16 +34,9 @@ proc magic {body} {
     return [list $code $output $folder]
 }
 
-# text of a file the tests read
-proc readfile {file} {
-    if {![file readable $file]} {
-        error "$file cannot be read"
-    }
-    set fd [open $file]
-    set text [read $fd]
-    close $fd
-    return $text
-}
+# text of a file the tests read, by the device tables' reader
+source [file join $root design tables.tcl]
+interp alias {} readfile {} tables::readfile
 
 # listed misses
 proc misses {} {
