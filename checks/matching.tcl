@@ -225,11 +225,12 @@ proc matching::dummies {layers devices} {
     return [list $faults $count]
 }
 
-# points that no closed ring of the tap type encloses
+# region of the plane around each point, bounded by the taps of one type
 # The tap rectangles and the layout's bounds cut the plane into cells, and a
-# flood from the border through cells that no tap covers reaches every point
-# that a ring with a gap leaves open, however narrow the gap.
-proc matching::enclosed {layers type points} {
+# flood through cells that no tap covers joins every point that a ring with a
+# gap leaves open, however narrow the gap. Region 0 reaches the border, and a
+# point on a tap has a region of its own.
+proc matching::regions {layers type points} {
     variable taps
     set boxes {}
     foreach name [dict get $taps $type] {
@@ -238,7 +239,7 @@ proc matching::enclosed {layers type points} {
         }
     }
     if {[llength $boxes] == 0} {
-        return $points
+        return [lrepeat [llength $points] 0]
     }
     set xs {}; set ys {}
     foreach box $boxes {
@@ -267,52 +268,131 @@ proc matching::enclosed {layers type points} {
             }
         }
     }
-    array set reached {}
-    set queue {}
+
+    # border first, then one flood from each point not yet reached
+    array set region {}
+    set border {}
     for {set i 0} {$i < $columns} {incr i} {
-        lappend queue [list $i 0] [list $i [expr {$rows - 1}]]
+        lappend border [list $i 0] [list $i [expr {$rows - 1}]]
     }
     for {set j 0} {$j < $rows} {incr j} {
-        lappend queue [list 0 $j] [list [expr {$columns - 1}] $j]
+        lappend border [list 0 $j] [list [expr {$columns - 1}] $j]
     }
-    while {[llength $queue]} {
-        set next {}
-        foreach cell $queue {
-            lassign $cell i j
-            if {$i < 0 || $j < 0 || $i >= $columns || $j >= $rows} continue
-            if {[info exists reached($i,$j)] || [info exists blocked($i,$j)]} continue
-            set reached($i,$j) 1
-            lappend next [list [expr {$i + 1}] $j] [list [expr {$i - 1}] $j] \
-                [list $i [expr {$j + 1}]] [list $i [expr {$j - 1}]]
-        }
-        set queue $next
-    }
-
-    set open {}
+    set starts [list 0 $border]
+    set label 0
     foreach point $points {
         lassign $point x y
-        if {[info exists reached($column($x),$row($y))]} {lappend open $point}
+        lappend starts [incr label] [list [list $column($x) $row($y)]]
     }
-    return $open
+    foreach {label queue} $starts {
+        while {[llength $queue]} {
+            set next {}
+            foreach cell $queue {
+                lassign $cell i j
+                if {$i < 0 || $j < 0 || $i >= $columns || $j >= $rows} continue
+                if {[info exists region($i,$j)] || [info exists blocked($i,$j)]} continue
+                set region($i,$j) $label
+                lappend next [list [expr {$i + 1}] $j] [list [expr {$i - 1}] $j] \
+                    [list $i [expr {$j + 1}]] [list $i [expr {$j - 1}]]
+            }
+            set queue $next
+        }
+    }
+
+    set found {}
+    set label 0
+    foreach point $points {
+        lassign $point x y
+        incr label
+        set cell $column($x),$row($y)
+        lappend found [expr {[info exists region($cell)] ? $region($cell) : "tap$label"}]
+    }
+    return $found
 }
 
-proc matching::ring {layers type devices} {
-    set points {}
-    foreach device $devices {
-        lappend points [list [dict get $device x] [dict get $device y]]
-    }
-    set open [enclosed $layers $type $points]
-    if {[llength $open] == 0} {
-        return {}
-    }
-    lassign [lindex $open 0] x y
+proc matching::places {devices} {
+    return [lmap device $devices {list [dict get $device x] [dict get $device y]}]
+}
+
+proc matching::ring {layers type devices {own 0}} {
+    set points [places $devices]
+    set regions [regions $layers $type $points]
     set name [expr {$type eq "p" ? "p-tap" : "n-tap"}]
-    return [list "[llength $open] of [llength $points] devices lie outside any closed $name ring, the first at [microns $x] [microns $y] um"]
+    set faults {}
+    set open {}
+    set members {}
+    foreach point $points region $regions {
+        if {$region eq "0"} {
+            lappend open $point
+        } else {
+            dict lappend members $region $point
+        }
+    }
+    if {[llength $open]} {
+        lassign [lindex $open 0] x y
+        lappend faults "[llength $open] of [llength $points] devices lie outside any closed $name ring, the first at [microns $x] [microns $y] um"
+    }
+    if {$own} {
+        dict for {region group} $members {
+            if {[llength $group] < 2} continue
+            set group [lsort -integer -index 0 [lsort -integer -index 1 $group]]
+            set where [join [lmap point $group {join [lmap value $point {microns $value}]}] " um and "]
+            lappend faults "units at $where um lie in one $name ring, not each in a closed ring of its own"
+        }
+    }
+    return $faults
 }
 
-# centroid offsets of unit groups from the centre of all units, in um
-proc matching::offsets {groups all} {
-    lassign [mean $all] cx cy
+# extent, pitch and empty places of an array's grid
+# The grid is found from the units themselves. Each axis runs from the least
+# to the greatest position at the least step between neighbouring positions.
+proc matching::grid {points edge} {
+    set axes {}
+    foreach index {0 1} {
+        set values [lsort -integer -unique [lmap point $points {lindex $point $index}]]
+        set pitch 0
+        foreach from [lrange $values 0 end-1] to [lrange $values 1 end] {
+            if {$pitch == 0 || $to - $from < $pitch} {
+                set pitch [expr {$to - $from}]
+            }
+        }
+        lappend axes [lindex $values 0] [lindex $values end] $pitch
+    }
+    lassign $axes left right across bottom top down
+    set faults {}
+    array set held {}
+    foreach point $points {
+        lassign $point x y
+        set held($x,$y) 1
+        if {($across && ($x - $left) % $across) || ($down && ($y - $bottom) % $down)} {
+            lappend faults "unit at [microns $x] [microns $y] um lies off the grid of [microns $across] by [microns $down] um"
+        }
+    }
+    set y $bottom
+    while {$y <= $top} {
+        set x $left
+        while {$x <= $right} {
+            if {![info exists held($x,$y)]} {
+                if {$x == $left || $x == $right || $y == $bottom || $y == $top} {
+                    lappend faults "no unit at [microns $x] [microns $y] um, a gap in $edge"
+                } else {
+                    lappend faults "no unit at [microns $x] [microns $y] um inside the array"
+                }
+            }
+            if {$across == 0} break
+            incr x $across
+        }
+        if {$down == 0} break
+        incr y $down
+    }
+    return [list $faults [list $left $right $bottom $top]]
+}
+
+# centroid offsets of unit groups from the centre of the array, in um
+proc matching::offsets {groups bounds} {
+    lassign $bounds left right bottom top
+    set cx [expr {($left + $right) / 2.0}]
+    set cy [expr {($bottom + $top) / 2.0}]
     set offsets {}
     foreach name [lsort [dict keys $groups]] {
         lassign [mean [dict get $groups $name]] x y
@@ -346,15 +426,9 @@ proc matching::mean {points} {
 # ring of dummy units and the centroids of a capacitor array
 proc matching::capacitors {devices} {
     variable rails
-    set xs {}; set ys {}
-    foreach device $devices {
-        lappend xs [dict get $device x]; lappend ys [dict get $device y]
-    }
-    set left [tcl::mathfunc::min {*}$xs]; set right [tcl::mathfunc::max {*}$xs]
-    set bottom [tcl::mathfunc::min {*}$ys]; set top [tcl::mathfunc::max {*}$ys]
-    set faults {}
+    lassign [grid [places $devices] "the dummy ring"] faults bounds
+    lassign $bounds left right bottom top
     set groups {}
-    set all {}
     set dummies 0
     foreach device $devices {
         set x [dict get $device x]; set y [dict get $device y]
@@ -366,12 +440,11 @@ proc matching::capacitors {devices} {
         } elseif {$dummy} {
             incr dummies
         }
-        lappend all [list $x $y]
         if {!$dummy} {
             dict lappend groups $upper/$lower [list $x $y]
         }
     }
-    set offsets [offsets $groups $all]
+    set offsets [offsets $groups $bounds]
     dict for {name offset} $offsets {
         if {$offset > 0.0025} {
             lappend faults [format "capacitor %s has its centroid %.3f um off the array centre" $name $offset]
@@ -393,12 +466,8 @@ proc matching::emitters {devices} {
     if {[dict size $groups] < 2} {
         return [list [list "[dict size $groups] emitter groups, not two"] ""]
     }
-    set all {}
-    foreach device $devices {
-        lappend all [list [dict get $device x] [dict get $device y]]
-    }
-    set faults {}
-    set offsets [offsets $groups $all]
+    lassign [grid [places $devices] "the edge of the array"] faults bounds
+    set offsets [offsets $groups $bounds]
     dict for {name offset} $offsets {
         if {$offset > 0.0025} {
             lappend faults [format "emitter group %s has its centroid %.3f um off the array centre" $name $offset]
@@ -468,6 +537,7 @@ proc matching::check {file folder} {
     # class checks, then the ring of those that have one
     set faults {}
     set notes {}
+    set own 0
     switch -- $class {
         diffpair - mirror {
             lassign [dummies $layers $units] found count
@@ -482,7 +552,7 @@ proc matching::check {file folder} {
             lappend faults {*}$found
             lappend notes $note
             set type p
-            set noun units
+            set own 1
         }
         mimarray {
             lassign [capacitors $units] found note
@@ -496,8 +566,12 @@ proc matching::check {file folder} {
         }
     }
     if {[info exists type]} {
-        lappend faults {*}[ring $layers $type $units]
-        lappend notes "[llength $units] $noun in a closed $type-tap ring"
+        lappend faults {*}[ring $layers $type $units $own]
+        if {$own} {
+            lappend notes "[llength $units] units each in a closed $type-tap ring of its own"
+        } else {
+            lappend notes "[llength $units] $noun in a closed $type-tap ring"
+        }
     }
     if {[llength $faults]} {
         return [list 1 "$name: $class fail: [join $faults {; }]"]

@@ -408,7 +408,9 @@ Neighbours of C4
 PNP array
 ---------
 
-``pnparray`` places nine units at one pitch, set by the n-well spacing between their base wells. A p-tap strip runs in the middle of every gap and around the array, so each unit has the collector at the same distance on all four sides. The roles come from one list, read row by row from the lower left, which the procedure holds as its default.
+``pnparray`` places nine units at one pitch, set by the n-well spacing between their base wells. A p-tap strip runs in the middle of every gap and around the array, so each unit sits in a closed collector ring of its own, at the same distance on all four sides.
+
+The collector current of a substrate PNP leaves through the p-substrate to the nearest taps. A unit whose ring is open on one side sends part of its current to the ring of its neighbour, through a longer path in the substrate and past the neighbour's base well, so its collector resistance and its share of substrate current under the next unit differ from those of the other units. The layout check therefore requires every unit to have its own closed ring, not only the array to lie inside one. The roles come from one list, read row by row from the lower left, which the procedure holds as its default.
 
 .. list-table::
    :header-rows: 1
@@ -606,11 +608,13 @@ The check reads each layout in two ways. It parses the ``.mag`` file into the re
    * - ``tgate``
      - A transistor whose two diffusion terminals share a net is a dummy. For each device type the dummies are half as wide as the switch, and their gate is the other type's switch gate.
    * - ``mimarray``
-     - Every unit on the edge of the array has both plates on ``vss``. Every other capacitor, named by its top and bottom nets, has the centroid of its units within 2.5 nm of the centroid of all units.
+     - Every place of the array's grid holds a unit, and every unit on the edge of the grid has both plates on ``vss``. Every other capacitor, named by its top and bottom nets, has the centroid of its units within 2.5 nm of the centre of the grid.
    * - ``pnparray``
-     - A unit whose emitter is on its base is a dummy. Every other emitter net has the centroid of its units within 2.5 nm of the centroid of all units, and every unit lies inside a closed p-tap ring.
+     - Every place of the array's grid holds a unit. A unit whose emitter is on its base is a dummy. Every other emitter net has the centroid of its units within 2.5 nm of the centre of the grid, and every unit lies inside a closed p-tap ring that holds no other unit.
 
-A ring is found from the tap rectangles alone. They and the bounds of the layout cut the plane into cells, and a flood from the border through the cells that no tap covers reaches every device that a ring leaves open, so a gap of one 5 nm grid step is found. A centroid is taken over the lower left corners that extraction gives the units, which lie at the same place in every unit.
+A ring is found from the tap rectangles alone. They and the bounds of the layout cut the plane into cells, and a flood through the cells that no tap covers joins the places that no tap separates. A device that the flood from the border reaches lies outside any closed ring, so a gap of one 5 nm grid step is found. In a PNP array, two units that one flood joins share a ring, and the check names both.
+
+The grid of an array is found from its units, not from the procedure that drew them. Each unit is placed by the lower left corner that extraction gives it, which lies at the same place in every unit. Along each axis the grid runs from the least to the greatest position at the least step between neighbouring positions. A unit off that grid fails, and so does a place without a unit, named as a gap in the dummy ring when it lies on the edge. Centroids are measured from the centre of the grid, so a missing unit cannot move the centre that it is judged against. Two dummy units deleted at places that are point-symmetric about the centre leave the centroid of the remaining units where it was, and are found only as gaps.
 
 Two faults of ``signoff/thetra.toml`` plant what only this check can see, since neither changes the extracted R and C of the cell.
 
@@ -627,4 +631,4 @@ Two faults of ``signoff/thetra.toml`` plant what only this check can see, since 
      - ``tests/faults/dummy_swapped.patch`` on ``lib/diffpair.tcl``, which makes the left end dummy of the first half row an active finger
      - ``left end gate is on ga, not on a rail``
 
-``tests/matching.test`` writes small layouts into ``tests/cases/`` and runs the check on them. A ring with a gap one grid step wide, a dummy 5 nm shorter than the fingers, a dummy with its gate on a signal net, a capacitor unit moved one pitch, a capacitor on the edge of an array, a dummy wider than half its switch, an unknown cell, a missing and a garbled layout each fail, and their correct counterparts pass.
+``tests/matching.test`` writes small layouts into ``tests/cases/`` and runs the check on them. A ring with a gap one grid step wide, a dummy 5 nm shorter than the fingers, a dummy with its gate on a signal net, a capacitor unit moved one pitch, a capacitor on the edge of an array, two dummy units missing at point-symmetric places, one missing dummy unit, a missing capacitor unit, a dummy wider than half its switch, an unknown cell, a missing and a garbled layout each fail, and their correct counterparts pass. The test also builds ``pnparray_w3p4_3x3`` with the library, which passes, and writes a copy of it with a 0.3 um gap cut across the collector strip between the centre unit and the unit above it, in every tap layer, which fails and names both units.

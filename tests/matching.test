@@ -45,13 +45,15 @@ namespace eval layoutcheck {
         return [list [list nmos $channels ndiff $diffusion poly $poly psubdiff [ring 0 0 [expr {$x + 256}] 2000]] $labels]
     }
 
-    # capacitor units on an 800 pitch, each top over bottom from a grid of names
+    # capacitor units on an 800 pitch, each top over bottom from a grid of names, - for none
     proc units {grid} {
         set plates {}; set caps {}; set cuts {}; set tops {}; set labels {}
         set y 0
         foreach row [lreverse $grid] {
-            set x 0
+            set x -800
             foreach name $row {
+                incr x 800
+                if {$name eq "-"} continue
                 lappend plates "$x $y [expr {$x + 600}] [expr {$y + 600}]"
                 lappend caps "[expr {$x + 100}] [expr {$y + 100}] [expr {$x + 500}] [expr {$y + 500}]"
                 lappend cuts "[expr {$x + 250}] [expr {$y + 250}] [expr {$x + 350}] [expr {$y + 350}]"
@@ -59,7 +61,6 @@ namespace eval layoutcheck {
                 set bottom [expr {$name eq "vss" ? "vss" : "${name}_bottom"}]
                 set top [expr {$name eq "vss" ? "vss" : "${name}_top"}]
                 lappend labels metal3 [expr {$x + 50}] [expr {$y + 50}] $bottom metal4 [expr {$x + 300}] [expr {$y + 210}] $top
-                incr x 800
             }
             incr y 800
         }
@@ -89,6 +90,25 @@ namespace eval layoutcheck {
         {vss c1 c3 c2 vss}
         {vss c2 c3 c1 vss}
         {vss vss vss vss vss}
+    }
+
+    set ringpair {
+        {vss vss vss vss -   vss vss}
+        {vss c1  c2  c3  c2  c1  vss}
+        {vss c1  c2  c3  c2  c1  vss}
+        {vss vss -   vss vss vss vss}
+    }
+    set ringone {
+        {vss vss vss vss vss vss vss}
+        {vss c1  c2  c3  c2  c1  vss}
+        {vss c1  c2  c3  c2  c1  vss}
+        {vss vss -   vss vss vss vss}
+    }
+    set inner {
+        {vss vss vss vss vss vss vss}
+        {vss c1  c2  c3  c2  c1  vss}
+        {vss -   c2  c3  c2  c1  vss}
+        {vss vss vss vss vss vss vss}
     }
 
     # switch of two n fingers between a and b, and a dummy on b
@@ -127,6 +147,9 @@ namespace eval layoutcheck {
     write mimarray_half {*}[units $half]
     write mimarray_whole {*}[units $whole]
     write mimarray_outer {*}[units $outer]
+    write mimarray_ring_pair {*}[units $ringpair]
+    write mimarray_ring_one {*}[units $ringone]
+    write mimarray_inner {*}[units $inner]
     write tgate_half {*}[tgate 400]
     write tgate_wide {*}[tgate 420]
     write widget_any {*}[tgate 400]
@@ -174,6 +197,29 @@ namespace eval layoutcheck {
         check mimarray_outer
     } -result {{STATUS 1} {mimarray_outer: mimarray fail: unit at 8.5 12.5 um on the outer ring is c4_top over c4_bottom, not a dummy; capacitor c4_top/c4_bottom has its centroid 6.000 um off the array centre}}
 
+    case ring-pair {two ring units missing point-symmetrically about the centre fail} -body {
+        check mimarray_ring_pair
+    } -result {{STATUS 1} {mimarray_ring_pair: mimarray fail: no unit at 8.5 0.5 um, a gap in the dummy ring; no unit at 16.5 12.5 um, a gap in the dummy ring}}
+
+    case ring-one {one missing ring unit fails as a gap in the ring and moves no centroid} -body {
+        check mimarray_ring_one
+    } -result {{STATUS 1} {mimarray_ring_one: mimarray fail: no unit at 8.5 0.5 um, a gap in the dummy ring}}
+
+    case inner-missing {a missing capacitor unit fails as a gap inside the array} -body {
+        check mimarray_inner
+    } -result {{STATUS 1} {mimarray_inner: mimarray fail: no unit at 4.5 4.5 um inside the array; capacitor c1_top/c1_bottom has its centroid 2.749 um off the array centre}}
+
+    case grid-orders {the grid's pitch and gaps are the same with the units in both orders} -body {
+        namespace eval :: [list source [file join $::root checks matching.tcl]]
+        set points {{0 0} {800 0} {0 1200} {800 1200} {2400 1200} {2400 600}}
+        list [::matching::grid $points edge] [::matching::grid [lreverse $points] edge]
+    } -result [lrepeat 2 {{{no unit at 8 0 um, a gap in edge} {no unit at 12 0 um, a gap in edge} {no unit at 0 3 um, a gap in edge} {no unit at 4 3 um inside the array} {no unit at 8 3 um inside the array} {no unit at 8 6 um, a gap in edge}} {0 2400 0 1200}}]
+
+    case grid-off {a unit off the grid that the others set fails} -body {
+        namespace eval :: [list source [file join $::root checks matching.tcl]]
+        lindex [::matching::grid {{0 0} {800 0} {1300 0}} edge] 0
+    } -result {{unit at 4 0 um lies off the grid of 2.5 by 0 um} {unit at 6.5 0 um lies off the grid of 2.5 by 0 um} {no unit at 2.5 0 um, a gap in edge} {no unit at 5 0 um, a gap in edge}}
+
     case switch-half {a switch with a half-width dummy passes} -body {
         check tgate_half
     } -result {{STATUS 0} {tgate_half: tgate pass: switch/dummy widths n 4/2 um}}
@@ -203,6 +249,35 @@ namespace eval layoutcheck {
     case none {a run with no layouts fails} -body {
         check
     } -result {{STATUS 1} {no layouts given}}
+
+    # the built pnp array, and a copy with a gap cut across the collector strip
+    # between the centre unit and the one above it, in every tap layer
+    proc pnpcases {} {
+        set file [file join $::root tests cases pnparray_gap.mag]
+        lassign [magic [format {
+            thetra::build pnparray_w3p4_3x3 {thetra::pnparray 3.4} .
+            box values 6.24um 9.2um 6.54um 10.0um
+            foreach layer {psubdiff psubdiffcont locali viali metal1} {erase $layer}
+            save %s
+        } [list $file]]] code output folder
+        if {[regexp {ERROR[^\n]*} $output error]} {
+            error $error
+        }
+        set text [regsub -line {^timestamp .*$} [readfile $file] "timestamp 0"]
+        set fd [open $file w]
+        puts -nonewline $fd $text
+        close $fd
+        return [file join $folder mag pnparray_w3p4_3x3.mag]
+    }
+    set built [pnpcases]
+
+    case pnp-own-rings {a pnp array that the library builds has every unit in a ring of its own} -body {
+        check $built
+    } -result {{STATUS 0} {pnparray_w3p4_3x3: pnparray pass: emitter groups ea, eb, worst centroid ea 0.000 um, 9 units each in a closed p-tap ring of its own}}
+
+    case pnp-inner-gap {a gap in the collector strip between two units fails and names both} -body {
+        check pnparray_gap
+    } -result {{STATUS 1} {pnparray_gap: pnparray fail: units at 3.83 3.83 um and 3.83 10.22 um lie in one p-tap ring, not each in a closed ring of its own}}
 
     case built-pair {a pair that the library builds passes} -body {
         lassign [magic [format {
