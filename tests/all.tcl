@@ -54,7 +54,18 @@ proc misses {} {
     return $rows
 }
 
-foreach file [lsort [glob -directory [file join $root tests] *.test]] {
+# the files named on the command line, or every one
+set files [lsort [glob -directory [file join $root tests] *.test]]
+if {$argc} {
+    set files [lmap name $argv {file join $root tests $name}]
+    foreach file $files {
+        if {![file readable $file]} {
+            puts "no test file $file"
+            exit 1
+        }
+    }
+}
+foreach file $files {
     set current [file tail $file]
     source $file
 }
@@ -62,7 +73,10 @@ foreach file [lsort [glob -directory [file join $root tests] *.test]] {
 set passed $tcltest::numTests(Passed)
 set failed $tcltest::numTests(Failed)
 tcltest::cleanupTests
-set listed [misses]
+set listed {}
+foreach key [misses] {
+    if {[lindex [split $key :] 1] in [lmap file $files {file tail $file}]} {lappend listed $key}
+}
 set status 0
 foreach key $failures {
     if {$key ni $listed} {
