@@ -3,11 +3,15 @@ namespace eval tables {
     variable folder [file join $root design tables]
     variable devices {nfet pfet}
     variable corners {tt_m40 tt_27 tt_125 ss_m40 ss_27 ss_125 ff_m40 ff_27 ff_125}
-    variable lengths {0.5 1 2 4 8 12}
+    variable lengths {0.5 1 2 4 8 12 16 20}
+    # stacked devices of wide fingers: table length, lower finger's length, upper finger's length
+    variable stacks {nfet {24 20 4}}
     variable drains {0.15 0.3 0.6 0.9 1.2 1.5}
     variable densities {0.01 0.02 0.05 0.1 0.2 0.5 1 2 5 10}
     variable width 5
     variable narrow 1
+    # rows of a curve under this Id/W (uA/um) are left out but for the last
+    variable least 1e-4
     variable quantities {id gm gds gmbs vth vdsat cgg}
     variable columns {l_um vds_v vgs_v id_a gm_s gds_s gmb_s vth_v vdsat_v cgg_f}
     variable noisecolumns {device corner l_um idw_ua_um vgs_v gm_s total_nv flicker_nv}
@@ -247,9 +251,66 @@ proc tables::sweep {device corner {finger 5}} {
         if {[dict get $table width] != $finger} {
             error "[dict get $table file] holds fingers of W = [dict get $table width] um, not $finger um"
         }
+        held [dict get $table file] [dict get $table lengths] [expected $device $finger] "$device of W = $finger um"
         dict set cache $device $corner $finger $table
     }
     return [dict get $cache $device $corner $finger]
+}
+
+# lengths of the tables of a device and finger width, the stack in the wide ones
+proc tables::expected {device finger} {
+    variable devices
+    variable lengths
+    variable stacks
+    variable width
+    if {$device ni $devices} {
+        error "no table holds $device; the tables hold [join $devices { and }]"
+    }
+    set result [lmap length $lengths {expr {double($length)}}]
+    if {$finger == $width && [dict exists $stacks $device]} {
+        lappend result [expr {double([stacked $device])}]
+    }
+    return $result
+}
+
+# table length of a device's stack
+proc tables::stacked {device} {
+    variable stacks
+    if {![dict exists $stacks $device]} {
+        error "the tables hold no stack of $device"
+    }
+    return [lindex [dict get $stacks $device] 0]
+}
+
+proc tables::stacknote {device} {
+    variable stacks
+    lassign [dict get $stacks $device] stacked lower upper
+    return "L = $stacked um is a finger of L = $upper um over a finger of L = $lower um in series,\
+        gates joined, body on ground, at its outer terminals"
+}
+
+# finger lengths of the stacks for the decks, which include them as stack.spice
+proc tables::stackparameters {} {
+    variable stacks
+    set text ""
+    dict for {device stack} $stacks {
+        lassign [lrange $stack 1 2] lower upper
+        append text ".param ${device}_lower=$lower ${device}_upper=$upper\n"
+    }
+    return $text
+}
+
+proc tables::held {file found wanted what} {
+    foreach length $wanted {
+        if {$length ni $found} {
+            error "$file holds no L = $length um of $what"
+        }
+    }
+    foreach length $found {
+        if {$length ni $wanted} {
+            error "$file holds L = $length um, which $what does not have"
+        }
+    }
 }
 
 proc tables::lookup {device corner length vds by value {finger 5}} {
@@ -292,13 +353,33 @@ proc tables::noiseat {table device corner length idw} {
     return $result
 }
 
-proc tables::noise {device corner length idw} {
+# the noise table, read once, with every length of every device at every corner
+proc tables::noisetable {} {
     variable folder
     variable cache
+    variable devices
+    variable corners
+    variable width
     if {![dict exists $cache noise]} {
-        dict set cache noise [loadnoise [file join $folder noise.txt]]
+        set table [loadnoise [file join $folder noise.txt]]
+        foreach device $devices {
+            foreach corner $corners {
+                set found {}
+                foreach key [dict keys [dict get $table points]] {
+                    if {[lrange $key 0 1] eq [list $device $corner]} {
+                        lappend found [lindex $key 2]
+                    }
+                }
+                held [dict get $table file] $found [expected $device $width] "$device at $corner"
+            }
+        }
+        dict set cache noise $table
     }
-    return [noiseat [dict get $cache noise] $device $corner $length $idw]
+    return [dict get $cache noise]
+}
+
+proc tables::noise {device corner length idw} {
+    return [noiseat [noisetable] $device $corner $length $idw]
 }
 
 # generator
@@ -408,22 +489,94 @@ proc tables::vector {data device length quantity {kind ""}} {
     return [dict get $data $name]
 }
 
+# gm, gds and gmb of a stack at its outer terminals, from its lower and upper device
+# The middle node moves with the gate, drain and body, so it is solved for with the
+# small-signal parameters of both devices rather than taken from either one.
+proc tables::series {lower upper} {
+    foreach part {lower upper} {
+        foreach name {gm gds gmb} {
+            if {![dict exists [set $part] $name]} {
+                error "the $part device of a stack has no $name"
+            }
+            number [dict get [set $part] $name] "$name of the $part device of a stack"
+        }
+    }
+    lassign [lmap name {gm gds gmb} {dict get $lower $name}] gm1 gds1 gmb1
+    lassign [lmap name {gm gds gmb} {dict get $upper $name}] gm2 gds2 gmb2
+    set middle [expr {double($gds1 + $gm2 + $gmb2 + $gds2)}]
+    if {$middle <= 0} {
+        error "a stack whose middle node has a conductance of $middle S"
+    }
+    return [dict create \
+        gm [expr {$gm1 + $gds1 * ($gm2 - $gm1) / $middle}] \
+        gds [expr {$gds1 * $gds2 / $middle}] \
+        gmb [expr {$gmb1 + $gds1 * ($gmb2 - $gmb1) / $middle}]]
+}
+
+# curves of one length of the sweep, a list per quantity
+proc tables::curve {data device length kind} {
+    variable quantities
+    variable stacks
+    if {$kind ne "" || ![dict exists $stacks $device] || [stacked $device] != $length} {
+        return [lmap quantity $quantities {vector $data $device $length $quantity $kind}]
+    }
+    foreach quantity $quantities {
+        set lower($quantity) [vector $data $device "" $quantity lower]
+        set upper($quantity) [vector $data $device "" $quantity upper]
+    }
+    set node [string index $device 0]middle
+    if {![dict exists $data $node]} {
+        error "the sweep holds no voltage of $node"
+    }
+    set values [lmap quantity $quantities {list}]
+    foreach middle [dict get $data $node] id $upper(id) vth $lower(vth) vdsat $upper(vdsat) \
+            cgg1 $lower(cgg) cgg2 $upper(cgg) gm1 $lower(gm) gds1 $lower(gds) gmb1 $lower(gmbs) \
+            gm2 $upper(gm) gds2 $upper(gds) gmb2 $upper(gmbs) {
+        set small [series [dict create gm $gm1 gds $gds1 gmb $gmb1] [dict create gm $gm2 gds $gds2 gmb $gmb2]]
+        set row [list $id [dict get $small gm] [dict get $small gds] [dict get $small gmb] $vth \
+            [expr {$middle + $vdsat}] [expr {$cgg1 + $cgg2}]]
+        set values [lmap list $values value $row {linsert $list end $value}]
+    }
+    return $values
+}
+
+# index of the first row kept of a curve of rising current: the last one under the least
+# Id/W, so that a look-up at that density is still bracketed
+proc tables::first {densities least} {
+    set index 0
+    foreach density $densities {
+        if {$density >= $least} {
+            break
+        }
+        incr index
+    }
+    return [expr {max(0, $index - 1)}]
+}
+
 # one sweep table, every step-th gate voltage of the 10 mV sweep
 proc tables::sweeptext {sweeps device corner finger kind step} {
-    variable lengths
     variable drains
-    variable quantities
     variable columns
+    variable stacks
+    variable least
+    set lengths [expected $device $finger]
     set text "# generated by 'tclsh design/tables.tcl' from design/device_sweep.sp\
         with the model header of [origin $corner]\n"
     append text "# device $device\n# corner $corner\n# width_um $finger\n"
     append text "# note one finger, nf = 1, body at the source, pfet values as magnitudes\n"
-    append text "# note |Vgs| every [expr {10 * $step}] mV of a 10 mV sweep\n# columns $columns\n"
+    if {$kind eq "" && [dict exists $stacks $device]} {
+        append text "# note [stacknote $device]\n"
+    }
+    append text "# note |Vgs| every [expr {10 * $step}] mV of a 10 mV sweep\n"
+    append text "# note left out, the rows under Id/W = $least uA/um but the last of them on each curve\n"
+    append text "# columns $columns\n"
     foreach length $lengths {
+        set length [format %g $length]
         foreach drain $drains {
             set data [dict get $sweeps $drain]
             set gates [dict get $data v-sweep]
-            set values [lmap quantity $quantities {vector $data $device $length $quantity $kind}]
+            set values [curve $data $device $length $kind]
+            set rows {}
             for {set index 0} {$index < [llength $gates]} {incr index} {
                 set gate [lindex $gates $index]
                 set row [lmap list $values {lindex $list $index}]
@@ -433,13 +586,65 @@ proc tables::sweeptext {sweeps device corner finger kind step} {
                         |Vgs| = $gate V has a value of the wrong sign: $row"
                 }
                 if {$index % $step == 0} {
-                    append text [format "%g %.2f %.2f %s\n" $length $drain $gate \
-                        [join [lmap value $row {format %.4g $value}]]]
+                    lappend rows [list $gate {*}$row]
                 }
+            }
+            set start [first [lmap row $rows {expr {[lindex $row 1] * 1e6 / $finger}}] $least]
+            foreach row [lrange $rows $start end] {
+                append text [format "%s %.2f %.2f %s\n" $length $drain [lindex $row 0] \
+                    [join [lmap value [lrange $row 1 end] {format %.4g $value}]]]
             }
         }
     }
     return $text
+}
+
+# noise points of the deck's output at one corner: rows of the table, points left out and the count
+proc tables::noisepoints {output corner} {
+    variable width
+    set bias {}
+    set rows {}
+    set leftout {}
+    set count 0
+    foreach line [split $output \n] {
+        if {[regexp {^beyond (\w+) (\S+) (\S+)$} $line -> device length density]} {
+            incr count
+            if {$length eq "stack"} {
+                set length [stacked $device]
+            }
+            lappend leftout "$device $corner L = $length um at $density uA/um"
+        } elseif {[regexp {^bias (\w+) (\S+) (\S+) (\S+) (\S+) (\S+) (\S+)$} $line -> device length density vgs vds id gm]} {
+            dict set bias $device $length $density [list $vgs $vds $id $gm]
+        } elseif {[regexp {^stack (\w+) (\S+) (\S+) (\S+) (\S+) (\S+) (\S+) (\S+) (\S+) (\S+) (\S+)$} $line \
+                -> device density vgs vds id gm1 gds1 gmb1 gm2 gds2 gmb2]} {
+            set small [series [dict create gm $gm1 gds $gds1 gmb $gmb1] [dict create gm $gm2 gds $gds2 gmb $gmb2]]
+            dict set bias $device [stacked $device] $density [list $vgs $vds $id [dict get $small gm]]
+        } elseif {[regexp {^noise (\w+) (\S+) (\S+) (\S+) (\S+)$} $line -> device length density total flicker]} {
+            incr count
+            if {$length eq "stack"} {
+                set length [stacked $device]
+            }
+            if {![dict exists $bias $device $length $density]} {
+                error "the noise deck at $corner gives noise of $device, L = $length um, $density uA/um without its bias"
+            }
+            lassign [dict get $bias $device $length $density] vgs vds id gm
+            foreach value [list $vgs $vds $id $gm $total $flicker] {
+                number $value "the noise deck at $corner gives for $device, L = $length um, $density uA/um"
+            }
+            set target [expr {$density * $width * 1e-6}]
+            if {![agree $vds 0.6 1e-6] || ![agree $id $target 1e-3]} {
+                error "the noise stage of $device at $corner, L = $length um, $density uA/um\
+                    sits at |Vds| = $vds V, Id = $id A"
+            }
+            if {$total <= 0 || $flicker <= 0 || $flicker > $total} {
+                error "the noise of $device at $corner, L = $length um, $density uA/um\
+                    has total $total and flicker $flicker"
+            }
+            lappend rows [format "%s %s %g %g %.4f %.4g %.4g %.4g" $device $corner $length $density \
+                $vgs $gm [expr {$total * 1e9}] [expr {$flicker * 1e9}]]
+        }
+    }
+    return [list $rows $leftout $count]
 }
 
 proc tables::agree {value reference tolerance} {
@@ -458,12 +663,13 @@ proc tables::generate {} {
     variable folder
     variable devices
     variable corners
-    variable lengths
     variable drains
     variable densities
     variable width
     variable narrow
     variable noisecolumns
+    variable stacks
+    variable cache
     set start [clock milliseconds]
     cd $root
     foreach tool {signoff ngspice} {
@@ -493,6 +699,7 @@ proc tables::generate {} {
         set work [file join $run $corner]
         file mkdir $work
         writefile [file join $work header.spice] [header [file join $bench run.sp]]
+        writefile [file join $work stack.spice] [stackparameters]
         file copy design/device_sweep.sp design/device_noise.sp $work
 
         # gate sweeps, thinned to 20 mV
@@ -523,36 +730,15 @@ proc tables::generate {} {
         }
 
         # gate-referred noise at 100 kHz
-        set output [simulate $work device_noise.sp $startup $mode]
-        set bias {}
-        set count 0
-        foreach line [split $output \n] {
-            if {[regexp {^beyond (\w+) (\S+) (\S+)$} $line -> device length density]} {
-                incr count
-                lappend leftout "$device $corner L = $length um at $density uA/um"
-            } elseif {[regexp {^bias (\w+) (\S+) (\S+) (\S+) (\S+) (\S+) (\S+)$} $line -> device length density vgs vds id gm]} {
-                dict set bias $device $length $density [list $vgs $vds $id $gm]
-            } elseif {[regexp {^noise (\w+) (\S+) (\S+) (\S+) (\S+)$} $line -> device length density total flicker]} {
-                incr count
-                if {![dict exists $bias $device $length $density]} {
-                    error "the noise deck at $corner gives noise of $device, L = $length um, $density uA/um without its bias"
-                }
-                lassign [dict get $bias $device $length $density] vgs vds id gm
-                set target [expr {$density * $width * 1e-6}]
-                if {![agree $vds 0.6 1e-6] || ![agree $id $target 1e-3]} {
-                    error "the noise stage of $device at $corner, L = $length um, $density uA/um\
-                        sits at |Vds| = $vds V, Id = $id A"
-                }
-                if {$total <= 0 || $flicker <= 0 || $flicker > $total} {
-                    error "the noise of $device at $corner, L = $length um, $density uA/um\
-                        has total $total and flicker $flicker"
-                }
-                lappend noise [format "%s %s %g %g %.4f %.4g %.4g %.4g" $device $corner $length $density \
-                    $vgs $gm [expr {$total * 1e9}] [expr {$flicker * 1e9}]]
-            }
+        lassign [noisepoints [simulate $work device_noise.sp $startup $mode] $corner] rows points count
+        lappend noise {*}$rows
+        lappend leftout {*}$points
+        set wanted 0
+        foreach device $devices {
+            incr wanted [expr {[llength [expected $device $width]] * [llength $densities]}]
         }
-        if {$count != [llength $devices] * [llength $lengths] * [llength $densities]} {
-            error "the noise deck at $corner gave $count points"
+        if {$count != $wanted} {
+            error "the noise deck at $corner gave $count points, not $wanted"
         }
     }
 
@@ -560,6 +746,9 @@ proc tables::generate {} {
         with the model headers of [origin C] at the nine corners\n"
     append text "# width_um $width\n"
     append text "# note gate-referred density at 100 kHz, |Vds| = 0.6 V, one finger, nf = 1, body at the source\n"
+    foreach device [dict keys $stacks] {
+        append text "# note [stacknote $device], flicker noise of both\n"
+    }
     append text "# columns $noisecolumns\n"
     foreach point $leftout {
         append text "# note left out, beyond |Vgs| = 1.8 V: $point\n"
@@ -567,18 +756,16 @@ proc tables::generate {} {
     writefile [file join $folder noise.txt] $text[join $noise \n]\n
 
     # every table read back
+    set cache {}
     set size 0
     foreach device $devices {
         foreach corner $corners {
-            foreach name [list ${device}_$corner ${device}_w${narrow}_$corner] {
-                set file [file join $folder $name.txt]
-                load $file
-                incr size [file size $file]
+            foreach finger [list $width $narrow] {
+                incr size [file size [dict get [sweep $device $corner $finger] file]]
             }
         }
     }
-    loadnoise [file join $folder noise.txt]
-    incr size [file size [file join $folder noise.txt]]
+    incr size [file size [dict get [noisetable] file]]
     puts "tables in $folder, [llength $devices] x [llength $corners] sweeps of two widths and the noise, $size bytes"
     puts "[llength $leftout] noise points left out beyond |Vgs| = 1.8 V"
     puts "generated in [format %.1f [expr {([clock milliseconds] - $start) / 1000.0}]] s"
