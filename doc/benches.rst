@@ -1,9 +1,9 @@
 OTA benches
 ===========
 
-The ``ota`` cell has two benches, ``benches/ota_gain.sp`` and ``benches/ota_noise.sp``. They are plain ngspice decks that ``signoff`` runs on the extracted cell at every corner, and they feed the rows ``ota_gain`` and ``ota_noise`` of the specification. Each prints its figures as ``name = value``. The short form is the one that ``signoff`` runs. The long form, selected by ``.param long = 1``, prints the tables as well.
+Three benches of the ``ota`` cell feed rows of the specification. ``benches/ota_gain.sp``, ``benches/ota_noise.sp`` and ``benches/ota_offset.sp`` feed the rows ``ota_gain``, ``ota_noise`` with ``ota_supply``, and ``ota_offset``. They are plain ngspice decks that ``signoff`` runs on the extracted cell, the first two at every corner and the third over mismatch samples at the typical corners. Each prints its figures as ``name = value``. The gain and noise benches have a short form, which ``signoff`` runs, and a long form, selected by ``.param long = 1``, which prints the tables as well.
 
-Both benches instantiate the cell by its ports, ``xdut inp inn outp outn cmc ibias vdd vss ota``, supply it from ``{vdd}`` and drive 1 uA into ``ibias`` from ``vdd``. They hold the OTA at the converter's operating point.
+All three instantiate the cell by its ports, ``xdut inp inn outp outn cmc ibias vdd vss ota``, supply it from ``{vdd}`` and drive 1 uA into ``ibias`` from ``vdd``. They hold the OTA at the converter's operating point.
 
 .. list-table::
    :header-rows: 1
@@ -95,11 +95,122 @@ Noise bench
    * - ``vn_100k_nv``
      - both
      - input-referred noise density at 100 kHz in nV/√Hz, the figure of the ``ota_noise`` row
+   * - ``idd_ua``
+     - both
+     - current from ``vdd`` at the operating point, the 1 uA reference included, in uA, the figure of the ``ota_supply`` row
    * - ``onoise_DEVICE`` and its parts
      - long
      - each device's input-referred density at 100 kHz in V/√Hz
 
 In the long form a second ``.noise`` run takes its output from a controlled source whose gain is the inverse of the gain from the source to the output at 100 kHz. Every density of that run, per device and per noise mechanism, is then referred to the input, and the bench prints them all. The bench's own clamp diodes appear in the list with densities near 1e-40 V/√Hz.
+
+Offset bench
+------------
+
+``ota_offset`` reads the OTA's input-referred offset in the feedback network of the transfer phase. C4 joins each output to the opposite input and Cs joins each input to its driven node. Beside each capacitor a resistor sets the same time constant, 2.55 ms (``tau``), so the DC gain of the network is that of the capacitors. The resistors are a thousandth of those of ``benches/ota_settle.sp``, so that an input bias current moves the summing nodes by little. The converter's floating summing nodes carry no bias current at DC, and the cell's gates draw none in the kit's models.
+
+The driven nodes sit at vcmi - (vcm - vcmi)·C4/Cs, or -52.9 mV, so that the inputs rest at ``vcmi`` while the outputs rest at ``vcm``. The common-mode servo and clamps of the noise bench drive ``cmc``. The network itself sets the differential output, so the bench has no differential servo. After the operating point the bench checks that the output common mode is within 1 mV of ``vcm``. If it is not, the bench names the drift and prints no figure, so the row fails. The servo's finite gain leaves the common mode 0.10 to 0.20 mV below ``vcm`` on the schematic at the 15 corners, read by adding a print of the drift to the decks of the nominal run below.
+
+The figure is the differential output referred back through the closed-loop DC gain of the network,
+
+    vos_mv = -(v(outp) - v(outn)) / (1 + Cs/C4)
+
+in mV. It is the differential input, ``inp`` less ``inn``, at which the OTA's differential output is zero. With an OTA of DC gain A it reads low by the fraction 1/(Aβ), where β = C4/(C4 + Cs) = 0.37, which is under 1e-3 for any gain above 70 dB. A source in series with ``inp`` whose positive end faces the summing node reads as a positive offset, and the same source at ``inn`` as a negative one.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Default
+     - Sets
+   * - ``cfeedback``
+     - 1.5 pF
+     - C4, each output to the opposite input
+   * - ``cinput``
+     - 2.55 pF
+     - Cs, each input to its driven node
+   * - ``tau``
+     - 2.55 ms
+     - time constant of each capacitor with its resistor
+
+Mismatch
+~~~~~~~~
+
+``signoff`` runs each mismatch sample as an ngspice run of its own. The model header of sample N sets ``.param MC_MM_SWITCH=1`` and ``.option seed=N``, for N from 1 to the row's 40, and leaves ``MC_PR_SWITCH`` at 0. It sets these parameters again after the deck, so a deck cannot change them. The kit's models shift the threshold of the cell's 1.8 V transistors by sw_mm_vth0·mismatch_factor·MC_MM_SWITCH·AGAUSS(0, 1, 1)/sqrt(l·w·mult), drawn for each instance, where sw_mm_vth0 is 5.856 mV·um for the PMOS and 3.356 mV·um for the NMOS device. The NMOS model scales this term further by a factor near 1 for its geometry. The header of a nominal run sets ``MC_MM_SWITCH=0``, which multiplies every draw by zero. The seed then has no effect, and the nominal run's ``vos_mv`` is the systematic offset. The bench prints no separate figure for it.
+
+The kit scales the mismatch by the instance parameter ``mult`` and not by the multiplier ``m``. An instance with ``m=16`` and no ``mult`` draws the threshold shift of one finger and gives it to all 16. A single PMOS of 5/1 um under the sample header of tt_27, run with plain ngspice at seeds 1 to 30, showed a spread of 2.64 mV alone, 3.08 mV with ``m=16`` and 0.80 mV with ``mult=16 m=16``, against 2.62 mV and 0.65 mV from the model. ``spice/ota.spice`` therefore gives every device ``mult`` equal to ``m``. An extracted netlist that lists each finger as a device of its own draws the fingers apart.
+
+Row
+~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Figure
+     - Limit
+     - Samples
+     - Statistic
+   * - ``ota_offset``
+     - ``ota_offset.vos_mv``
+     - -5 mV to 5 mV
+     - 40 at the typical corners
+     - ``3sigma``
+
+``signoff`` judges the mean less and plus three standard deviations of the samples, with the standard deviation taken over n - 1. The row has a minimum of -5 mV besides its maximum of 5 mV because ``vos_mv`` is signed, and a maximum alone would leave the negative end unjudged. The cell has no layout, so the row fails, and its item ``ota_offset/schematic`` holds the schematic to it. The row is listed in ``signoff/pending`` until the layout exists.
+
+Results
+~~~~~~~
+
+``signoff sim signoff/thetra.toml ota_offset --schematic --corner tt_27 --samples 40`` read these figures on the schematic of the *OTA* document.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure at tt_27, 40 samples
+     - Value (mV)
+   * - mean
+     - -0.225
+   * - standard deviation
+     - 0.627
+   * - mean less 3 sigma
+     - -2.105
+   * - mean plus 3 sigma
+     - 1.656
+
+``signoff sim signoff/thetra.toml ota_offset --schematic --samples 0`` read the systematic offset at all 15 corners between -3.9e-9 mV and 8.5e-9 mV, which is zero within the solver's tolerance, as the cell is symmetric. Each sample is one operating point and takes under a second on one thread.
+
+Test
+~~~~
+
+``tests/offset.test`` runs the deck under the model header and start-up file of ``signoff sim signoff/thetra.toml tgate_ron --schematic --corner ss_m40``, a run without mismatch, with ``spice/ota.spice`` or the stand-in as the cell. Each planted source is a patch that the test applies to a copy of the deck.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Read (mV)
+     - Expected (mV)
+   * - 3 mV in series with ``inp``, schematic, reading less the reading without it
+     - 3.000
+     - 3 within 0.1
+   * - 3 mV in series with ``inn``, the same
+     - -3.000
+     - -3 within 0.1
+   * - stand-in with ``offset`` = 2 mV
+     - 1.999
+     - 2 within 0.1
+   * - stand-in with ``offset`` = -2 mV
+     - -1.999
+     - -2 within 0.1
+   * - schematic, nominal header at seeds 1 and 2
+     - 4e-9 at both
+     - equal
+   * - schematic, the same header with ``MC_MM_SWITCH=1`` at seeds 1 and 2
+     - -1.122 and -0.386
+     - unequal
+
+The test also moves the servo's target 0.9 mV and 1.1 mV off ``vcm``, with the servo's gain raised a thousandfold so that its own error drops out, and checks that the first gives a figure and the second none. It fails a run log with no figure, with a garbled figure or with an ngspice error, and a run that stops on one.
 
 Test stand-in
 -------------

@@ -41,7 +41,7 @@ The twelve findings come from *Design review of the plan*. The figures in the fa
      - NMOS folding sinks of 9 µA with a gm close to the pair's add 34.8 nV/√Hz each at their gates. The input-referred total is 50 nV/√Hz at tt_27 and 43 to 57 nV/√Hz over the corners.
      - serious
      - ``design/ota.tcl`` budgets the noise of every device and holds gm_sink/gm_pair to 0.4 or less with long, narrow sinks in strong inversion. More OTA current is allowed when its reason is recorded.
-     - ``ota_noise`` at all 15 corners in ``signoff run``, 15.5 to 24.6 nV/√Hz on the schematic, and case ``noise-shares`` of ``tests/ota.test``, which holds the sizing script's shares of pair, sinks and upper sources within 20 % of the ``.noise`` contributions at tt_27. The sinks' gm is 0.67 of the pair's, above the 0.4 of the fix, and the OTA draws 57 uA for the noise, as the document *OTA* records.
+     - ``ota_noise`` at all 15 corners in ``signoff run``, 17.0 to 26.8 nV/√Hz on the schematic, and case ``noise-shares`` of ``tests/ota.test``, which holds the sizing script's shares of pair, sinks and upper sources within 20 % of the ``.noise`` contributions at tt_27. The sinks' gm is 0.75 of the pair's, above the 0.4 of the fix, because the sinks are long stacks whose noise is mostly thermal, as the document *OTA* and finding 16 record.
    * - 5
      - The tail current source is in triode at -40 °C.
      - With ``vcmi`` = 0.55 V the common source of the pair sits at 1.73 V at sf_m40, which leaves the tail 55 to 150 mV. A 10 µA tail then delivers 5.5 µA and settling takes 1.52 µs.
@@ -107,8 +107,8 @@ A second reading of the plan found three more cases. They were found by reading,
      - Shown by ``design/input_common_mode.sp``. The closed form of the case holds, and shorting the bottom plates of C1 in the transfer phase removes the shift. The fix is a rule for ``adc_core``, which is not built yet.
      - ``brief:case:input_cm_range_ends``
    * - 2, OTA offset uses up the RSD redundancy
-     - Open. The arithmetic of the case holds. The OTA's input pair has 80 um² of gate per device, twice the 40 um² that the 5 mV (3 sigma) target needs, but neither the offset bench nor the behavioural loop that would show the case is built yet.
-     - ``brief:bench:ota_offset``, ``brief:case:dnl_ota_offset``
+     - Open. The arithmetic of the case holds. The OTA's input pair has 160 um² of gate per device, and ``ota_offset`` over 40 mismatch samples at tt_27 reads -2.11 mV to 1.66 mV (mean and 3 sigma) on the schematic against the 5 mV target. The behavioural loop that would show the case is not built yet.
+     - the own row ``ota_offset``, ``brief:case:dnl_ota_offset``
    * - 3, PNP saturation-current mismatch stays in dVBE
      - Confirmed by computation and by the kit's model, whose own mismatch already exceeds the row. The fix is a rule for ``sensor_frontend``, which is not built yet.
      - ``brief:case:sensor_planted_mismatch``, ``brief:bench:sensor``
@@ -163,7 +163,7 @@ Each cyclic step adds (C1+C3)/C4·Vos to the residue, 24 mV for the allowed 18 m
 
 The arithmetic above was checked for this document. Nothing was simulated, because the behavioural loop is not built yet. The ``dnl`` bench as planned takes the extracted capacitor values and the comparator offsets, but neither an OTA offset nor random capacitor mismatch. The case stays open until the following are in place.
 
-* The OTA offset is measured over mismatch (``brief:bench:ota_offset``).
+* The OTA offset is measured over mismatch. The bench ``ota_offset`` and its own row exist, and the schematic reads -2.11 mV to 1.66 mV (mean and 3 sigma of 40 samples at tt_27).
 * The ``dnl`` loop runs with the 3-sigma OTA offset in both signs, together with random capacitor mismatch (``brief:case:dnl_ota_offset``).
 * The design targets for the OTA and comparator offsets are lowered until their sum fits the redundancy, in ``design/ota.tcl`` and in the comparator design.
 
@@ -194,3 +194,51 @@ From the IS term alone, QA and QB of four units each give a sigma of 0.216 %·�
 Exchanging the roles of QA and QB, with the six mirror steps run in both positions and averaged, puts ln(IsA/IsB) into the two halves with opposite signs, so the term cancels in the average. This is a rule for ``sensor_frontend``, which is not built yet. The ``sensor`` bench keeps its 40 mismatch samples (``brief:bench:sensor``) and adds a planted 1 % IS mismatch between QA and QB, which must read back as 0.62 % with fixed roles and near zero with the exchange (``brief:case:sensor_planted_mismatch``).
 
 A scratch operating-point run on the same models, not kept, also read dVBE between 1.2 % and 3.5 % above (kT/q)·ln 5 at 27 °C for one unit at currents from 0.1 µA to 4 µA. That is outside the 1 % allowed to the second route for dVBE in *Thetra architecture*, section Figures checked a second way, and exchanging the roles does not remove it. The ``sensor`` bench has to reproduce it before the second route is set (``brief:case:dvbe_systematic``).
+
+Findings of the third review
+----------------------------
+
+The five findings come from *Design review of the plan*, section Third review. They concern the OTA's current, which the first schematic put at 57 uA. Each was worked through again while the cell was re-sized, with the device tables and the benches named below, and none eased a requirement.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 14 28 7 26 22
+
+   * - #
+     - Fault
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 16
+     - The planned sink does not exist.
+     - At 13 µA a sink of 20/20 um has a gm/Id of 3.6 but a saturation voltage of 0.40 V at 125 °C, so the NMOS stack needs 0.56 V at a 0.5 V output. A sink of 20/8 um reaches 0.25 V but 2.43 pA/√Hz, and the cell 28.9 nV/√Hz.
+     - serious
+     - Sinks are chosen by their saturation voltage at 125 °C and lengthened by stacking, and only part of each sink takes its gate from ``cmc``. The plan's stack of two 20 um devices put 1.5 to 1.8 pF on the folding node, because its upper device sits only about 0.1 V into saturation, and its booster loop rang near 10 MHz. The cell therefore stacks a 4 um device over a 20 um device, which in probes at 125 °C had nearly the same noise and saturation voltage and 0.24 pF of drain capacitance at 0.3 V against 1.8 pF. Two of the 13 chains of each sink are on ``cmc``.
+     - The headroom table of ``design/ota.tcl`` at 15 corners, at least 58 mV over the sinks' saturation voltage. Case ``tables-stack-route`` of ``tests/tables.test`` holds the stack's noise current from the tables within 20 % of ``.noise`` of the stack at tt_27 (1.882 against 1.880 pA/√Hz for 20 chains at 14 µA), and its gm, gds and gmb within 5 %. ``ota_noise`` at 15 corners reads at most 26.8 nV/√Hz on the schematic.
+   * - 17
+     - Noise and settling assumed different pairs.
+     - Settling scaled the first schematic's 80/1 um pair to 1.78 to 1.95 MHz and 1.28 µs, while the noise needed about 144 µS of gm, a pair of about 500/1 um whose 1.56 pF per side lowers β.
+     - serious
+     - One pair geometry serves both budgets, with its gate capacitance in β. ``design/ota.tcl`` takes β = C4/(C4 + Cs + Cin) with the pair's own gate capacitance and overlaps. The pair is 160/1 um at 9 µA per device.
+     - ``ota_settle`` on the schematic at all 15 corners, 0.91 to 1.12 µs against the 1.2 µs target, and the sizing's estimate 3 to 4 % above it at every corner. The runs on the extracted cell at ss_125 and sf_m40 wait for the OTA's layout (``brief:cell:ota``).
+   * - 18
+     - Bias and boosters cannot fit in 4 µA.
+     - Four boosters of about 1 µA take the whole allowance. The first schematic's boosters drew 3.6 µA and its bias and reference legs 7.5 µA, 12.9 µA at tt_125, so the revised cell would draw about 39 µA.
+     - serious
+     - Every leg is counted in the sizing. The boosters draw 0.69 µA each on the NMOS side and 0.34 µA each on the PMOS side, and their cascodes take their gates from the reference diodes. Bias, references and boosters draw 5.0 µA with the 1 µA reference. The cell aims at 30 µA, and the own row ``ota_supply`` holds it to 35 µA.
+     - The own row ``ota_supply`` at 15 corners, 30.3 to 31.0 µA on the schematic. Case ``supply-branches`` of ``tests/ota.test`` holds the supply of ``ota_noise`` within 2 % of the sum of the operating point's branch currents at tt_27 (30.73 µA both), and cases ``supply-at-ceiling`` and ``supply-past-ceiling`` hold the sizing's ceiling.
+   * - 19
+     - The upper sources were left out of the hot noise total.
+     - A 10/4 um source at 4 µA injects 0.81 pA/√Hz, 7.9 to 9.2 nV/√Hz at the input.
+     - minor
+     - The upper sources are counted in the sizing, 5.3 nV/√Hz per side at tt_27.
+     - Case ``noise-shares`` of ``tests/ota.test``, which holds the sizing's shares of the pair, the sinks and the upper sources within 20 % of the ``.noise`` contributions at tt_27.
+   * - 20
+     - A cascode saturation voltage of 50 mV is not reachable.
+     - At 4 µA and 125 °C the NMOS cascode's saturation voltage is 77 mV at 10/0.5 um and 57 mV at 100/0.5 um.
+     - minor
+     - The headroom sums take the NMOS cascode's saturation voltage from the tables at every corner.
+     - The headroom table of ``design/ota.tcl`` at 15 corners, which leaves the NMOS cascode at least 86 mV over its saturation voltage at a 0.5 V output.
+
+The reviewer's other figures were checked against the schematic. The rising output slews on its 4 µA branch, the tail keeps 276 mV or more over its saturation voltage at every corner, and the loop crosses unity near 2 to 3 MHz with a phase margin of 88 degrees and 37 dB of gain margin. The sizing puts the folding-node pole near 100 MHz, and with the short upper devices of the sinks the loop-gain sweeps at sf_m40 and ss_125 fall smoothly from the crossover to the phase crossing near 80 MHz.

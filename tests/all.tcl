@@ -38,6 +38,30 @@ proc magic {body} {
 source [file join $root design tables.tcl]
 interp alias {} readfile {} tables::readfile
 
+# model header of a signoff sim run, the lines before its cells
+proc modelheader {deck} {
+    set lines [split [readfile $deck] \n]
+    set end [lsearch -exact $lines ".include cells.spice"]
+    if {$end < 0} {
+        error "$deck has no cells include"
+    }
+    set text [join [lrange $lines 0 [expr {$end - 1}]] \n]
+    if {![regexp -line {^\.temp\s} $text] || ![regexp -line {^\.param vdd=} $text]} {
+        error "$deck holds no model header"
+    }
+    return $text
+}
+
+# a netlist with some of its .param lines set to other values
+proc retune {text changes} {
+    dict for {name value} $changes {
+        if {[regsub -all -line "^(\\.param $name = )\\S+\$" $text "\\1$value" text] != 1} {
+            error "no single .param $name line to change"
+        }
+    }
+    return $text
+}
+
 # listed misses
 proc misses {} {
     global root

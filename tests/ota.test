@@ -121,11 +121,15 @@ namespace eval otasizing {
             }
         }
         set found {}
+        set unmatched {}
         set cell ""
         foreach line [split [readfile [file join $::root spice ota.spice]] \n] {
             if {[regexp {^\.subckt (\S+)} $line -> cell]} continue
-            if {![regexp {^(X\S+) .* sky130_fd_pr__(nfet|pfet)_01v8 w=(\S+) l=(\S+) nf=1 m=(\d+)$} \
-                    $line -> name type w l m]} continue
+            if {![regexp {^(X\S+) .* sky130_fd_pr__(nfet|pfet)_01v8 w=(\S+) l=(\S+) nf=1 m=(\d+) mult=(\d+)$} \
+                    $line -> name type w l m mult]} continue
+            if {$mult != $m} {
+                lappend unmatched $name
+            }
             set key [expr {$cell eq "ota" ? $name : "$cell.$name"}]
             dict set found $key [list $type [expr {double($w)}] [expr {double($l)}] $m]
         }
@@ -137,18 +141,23 @@ namespace eval otasizing {
                 lappend differ $name
             }
         }
-        list [dict size $found] [dict size $wanted] $differ
-    } -result {46 46 {}}
+        list [dict size $found] [dict size $wanted] $differ $unmatched
+    } -result {52 52 {} {}}
 
     case noise-shares {the sizing's noise shares at tt_27 agree with the .noise contributions within 20 %} -body {
         set run [bench ota_noise tt_27 long=1]
         set found [figures [readfile [file join $run run.log]]]
-        set shares [dict get [ota::figures [ota::size] tt_27] shares]
+        set shares [dict get [ota::figures tt_27] shares]
         set result {}
-        foreach {name device} {XPA xpa.msky130_fd_pr__pfet_01v8 XSA xsa.msky130_fd_pr__nfet_01v8
-                               XUA xua.msky130_fd_pr__pfet_01v8} {
-            set simulated [expr {[figure $found onoise.m.xdut.$device] * 1e9}]
-            lappend result $name [near [lindex [dict get $shares $name] 0] $simulated 0.2]
+        foreach {name devices} {XPA {xpa.msky130_fd_pr__pfet_01v8}
+                                XSA {xsa1.msky130_fd_pr__nfet_01v8 xsa2.msky130_fd_pr__nfet_01v8
+                                     xka1.msky130_fd_pr__nfet_01v8 xka2.msky130_fd_pr__nfet_01v8}
+                                XUA {xua.msky130_fd_pr__pfet_01v8}} {
+            set power 0.0
+            foreach device $devices {
+                set power [expr {$power + [figure $found onoise.m.xdut.$device] ** 2}]
+            }
+            lappend result $name [near [lindex [dict get $shares $name] 0] [expr {sqrt($power) * 1e9}] 0.2]
         }
         set result
     } -result {XPA 1 XSA 1 XUA 1}
@@ -164,14 +173,69 @@ namespace eval otasizing {
         set slope [deck [bench ota_noise tt_27] ota_slope]
         set slopegain [figure $slope slope_db]
         set point {}
-        foreach {rule device} {XPA xpa XSA xsa XCA xca XQA xqa XUA xua XBNP xbna_xi XBNS xbna_xsi XBNC xbna_xci
+        foreach {rule device} {XPA xpa XCA xca XQA xqa XUA xua XBNP xbna_xi XBNS xbna_xsi XBNC xbna_xci
                                XBNM xbna_xmi XBPP xbpa_xi XBPS xbpa_xsi XBPC xbpa_xci XBPM xbpa_xmi} {
             foreach key {gm gds} {
                 dict set point $rule $key [figure $slope ${key}_$device]
             }
         }
+
+        # each sink is two stacks in parallel, the chains on ibias and on cmc
+        set sink {gm 0.0 gds 0.0}
+        foreach chains {xsa xka} {
+            set parts {}
+            foreach half {1 2} {
+                foreach key {gm gds gmb} {
+                    dict set parts $half $key [figure $slope ${key}_$chains$half]
+                }
+            }
+            set stack [tables::series [dict get $parts 2] [dict get $parts 1]]
+            foreach key {gm gds} {
+                dict set sink $key [expr {[dict get $sink $key] + [dict get $stack $key]}]
+            }
+        }
+        dict set point XSA $sink
         set estimate [lindex [ota::gain $point] 0]
         list [expr {abs($slopegain - $gain) <= 1.0}] [expr {abs($estimate - $gain) <= 6.0}]
+    } -result {1 1}
+    case supply-at-ceiling {a cell current at its 35 uA ceiling passes} -body {
+        format %.2f [expr {[ota::drawn 35e-6 tt_27] * 1e6}]
+    } -result 35.00
+
+    case supply-past-ceiling {a cell current 0.1 uA past its ceiling fails} -body {
+        ota::drawn 35.1e-6 ss_125
+    } -returnCodes error -result {the cell draws 35.10 uA at ss_125, over its ceiling of 35.00 uA}
+
+    case control-range {the chains on cmc fail with no share of the sink or past twice their own} -body {
+        set sizes [ota::size]
+        set equal [expr {$ota::control / double([lindex [dict get $sizes XSA] 5])}]
+        list [catch {ota::range $sizes $equal tt_27}] [catch {ota::range $sizes [expr {2.01 * $equal}] tt_27}] \
+            [catch {ota::range $sizes 0 tt_27}]
+    } -result {0 1 1}
+
+    case judge-orders {the worst corner of a target is found with the corners in both orders} -body {
+        set low {noise 20 settle 1.1 inner 110 outer 100 phase 80}
+        set high {noise 28 settle 0.9 inner 90 outer 105 phase 70}
+        set one [ota::judge [dict create a $low b $high]]
+        set two [ota::judge [dict create b $high a $low]]
+        list [expr {$one eq $two}] [dict get $one noise] [dict get $one settle] [dict get $one inner]
+    } -result {1 {28 b 0} {1.1 a 1} {90 b 0}}
+
+    case attempt-garbled {a sizing attempt with a garbled current fails} -body {
+        list [catch {exec tclsh [file join $::root design ota.tcl] tail=x} message] $message
+    } -result {1 {sizing: tail=x is not tail=UA or branch=UA}}
+
+    case supply-branches {the supply of ota_noise at tt_27 is the sum of the operating point's branches within 2 %} -body {
+        set run [bench ota_noise tt_27]
+        set supply [figure [figures [readfile [file join $run run.log]]] idd_ua]
+        set branches [deck $run ota_branches]
+        set sum 0.0
+        dict for {name value} $branches {
+            if {[string match branch_* $name]} {
+                set sum [expr {$sum + $value}]
+            }
+        }
+        list [expr {[dict size $branches] > 20}] [near $sum $supply 0.02]
     } -result {1 1}
 }
 namespace delete otasizing

@@ -3,31 +3,6 @@ namespace eval otabench {
 
     variable run [file join $::root build signoff thetra.sim.tgate_ron spec tgate_ron ss_m40]
 
-
-    # model header of a signoff sim run, the lines before its cells
-    proc header {deck} {
-        set lines [split [readfile $deck] \n]
-        set end [lsearch -exact $lines ".include cells.spice"]
-        if {$end < 0} {
-            error "$deck has no cells include"
-        }
-        set text [join [lrange $lines 0 [expr {$end - 1}]] \n]
-        if {![regexp -line {^\.temp\s} $text] || ![regexp -line {^\.param vdd=} $text]} {
-            error "$deck holds no model header"
-        }
-        return $text
-    }
-
-    # a netlist with some of its .param lines set to other values
-    proc retune {text changes} {
-        dict for {name value} $changes {
-            if {[regsub -all -line "^(\\.param $name = )\\S+\$" $text "\\1$value" text] != 1} {
-                error "no single .param $name line to change"
-            }
-        }
-        return $text
-    }
-
     # name = value lines, refusing a run that printed an ngspice error
     proc figures {text} {
         set found {}
@@ -65,7 +40,7 @@ namespace eval otabench {
         puts $fd [retune $cell $standin]
         close $fd
         set fd [open [file join $folder run.sp] w]
-        puts $fd [header [file join $run run.sp]]
+        puts $fd [modelheader [file join $run run.sp]]
         puts $fd ".include ota.spice"
         puts $fd [join $body \n]
         close $fd
@@ -169,7 +144,7 @@ namespace eval otabench {
     } -returnCodes error -result {no single .param servo line to change}
 
     case run-header-garbled {a header without the cells include fails} -body {
-        header [makeFile "* run at ss\n.temp -40\n.param vdd=1.8\n" garbled.sp]
+        modelheader [makeFile "* run at ss\n.temp -40\n.param vdd=1.8\n" garbled.sp]
     } -returnCodes error -match glob -result {* has no cells include}
 }
 namespace delete otabench

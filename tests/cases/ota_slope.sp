@@ -37,10 +37,30 @@ let gm_xpa = @m.xdut.xpa.msky130_fd_pr__pfet_01v8[gm]
 echo "gm_xpa = $&gm_xpa"
 let gds_xpa = @m.xdut.xpa.msky130_fd_pr__pfet_01v8[gds]
 echo "gds_xpa = $&gds_xpa"
-let gm_xsa = @m.xdut.xsa.msky130_fd_pr__nfet_01v8[gm]
-echo "gm_xsa = $&gm_xsa"
-let gds_xsa = @m.xdut.xsa.msky130_fd_pr__nfet_01v8[gds]
-echo "gds_xsa = $&gds_xsa"
+let gm_xsa1 = @m.xdut.xsa1.msky130_fd_pr__nfet_01v8[gm]
+echo "gm_xsa1 = $&gm_xsa1"
+let gds_xsa1 = @m.xdut.xsa1.msky130_fd_pr__nfet_01v8[gds]
+echo "gds_xsa1 = $&gds_xsa1"
+let gmb_xsa1 = @m.xdut.xsa1.msky130_fd_pr__nfet_01v8[gmbs]
+echo "gmb_xsa1 = $&gmb_xsa1"
+let gm_xsa2 = @m.xdut.xsa2.msky130_fd_pr__nfet_01v8[gm]
+echo "gm_xsa2 = $&gm_xsa2"
+let gds_xsa2 = @m.xdut.xsa2.msky130_fd_pr__nfet_01v8[gds]
+echo "gds_xsa2 = $&gds_xsa2"
+let gmb_xsa2 = @m.xdut.xsa2.msky130_fd_pr__nfet_01v8[gmbs]
+echo "gmb_xsa2 = $&gmb_xsa2"
+let gm_xka1 = @m.xdut.xka1.msky130_fd_pr__nfet_01v8[gm]
+echo "gm_xka1 = $&gm_xka1"
+let gds_xka1 = @m.xdut.xka1.msky130_fd_pr__nfet_01v8[gds]
+echo "gds_xka1 = $&gds_xka1"
+let gmb_xka1 = @m.xdut.xka1.msky130_fd_pr__nfet_01v8[gmbs]
+echo "gmb_xka1 = $&gmb_xka1"
+let gm_xka2 = @m.xdut.xka2.msky130_fd_pr__nfet_01v8[gm]
+echo "gm_xka2 = $&gm_xka2"
+let gds_xka2 = @m.xdut.xka2.msky130_fd_pr__nfet_01v8[gds]
+echo "gds_xka2 = $&gds_xka2"
+let gmb_xka2 = @m.xdut.xka2.msky130_fd_pr__nfet_01v8[gmbs]
+echo "gmb_xka2 = $&gmb_xka2"
 let gm_xca = @m.xdut.xca.msky130_fd_pr__nfet_01v8[gm]
 echo "gm_xca = $&gm_xca"
 let gds_xca = @m.xdut.xca.msky130_fd_pr__nfet_01v8[gds]

@@ -12,6 +12,8 @@ Two commands do all the work on a fresh clone:
     make test    # the project's own tests, ending in one "N passed, N failed" line
     make check-layout   # the dummies, guard rings and centroids of every built primitive
 
+`tclsh tests/all.tcl ota.test tables.test` runs the named test files alone, after `make test` has run once.
+
 The last line of `signoff` is its verdict. Only `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything failing is listed in `signoff/pending`, the one list of what is not built or not met yet.
 
 ## Layout
