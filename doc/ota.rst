@@ -357,70 +357,90 @@ Tightening the gain bench's servo tenfold moves ``gain_min_db`` by less than 0.1
 Sizing attempts
 ---------------
 
-The first schematic drew 57 uA, with a tail of 36 uA, sinks of 45/12 um and bias, references and boosters of about 12.9 uA, because its sinks ran at a saturation voltage of 0.2 V, where their noise at 100 kHz is mostly flicker noise. The attempts below were made with ``design/ota.tcl`` and checked on the schematic with ``signoff sim ... --schematic`` at all 15 corners, except where a row names fewer. Attempts 2 to 4 used tables whose stacked device was two 20 um devices in series, tabulated at L = 40 um, which the tables no longer hold. In attempts 5, 6, 8 and 9 the follower ``XRNF`` of the checked schematics had 8 fingers instead of 12, which lowers ``refn`` by 5 to 7 mV, and in attempt 8 each sink had 13 chains where the sizing writes 12.
+The first schematic drew 57 uA, with a tail of 36 uA, sinks of 45/12 um and bias, references and boosters of about 12.9 uA, because its sinks ran at a saturation voltage of 0.2 V, where their noise at 100 kHz is mostly flicker noise. The attempts below were made with ``design/ota.tcl`` and checked on the schematic with ``signoff sim ... --schematic`` of ``ota_noise`` and ``ota_settle`` at all 15 corners, except where a row names fewer. A figure marked by hand is the sizing's, and the others are the benches'. The shares are the sizing's. The bandwidth of the benches is the -3 dB frequency of the closed-loop response, which lies 8 to 10 % above the hand value of β·GBW where the response does not peak. The first schematic's figures are those of its own document, measured on the benches alike. Attempts 2 to 4 used tables whose stacked device was two 20 um devices in series, tabulated at L = 40 um, which the tables no longer hold. In attempts 5, 6, 8 and 9 the follower ``XRNF`` of the checked schematics had 8 fingers instead of 12, which lowers ``refn`` by 5 to 7 mV, and in attempt 8 each sink had 13 chains where the sizing writes 12.
 
 .. list-table::
    :header-rows: 1
-   :widths: 4 30 10 10 10 36
+   :widths: 3 22 9 9 10 9 10 28
 
    * - #
      - Sizing
      - Supply (uA)
-     - Noise (nV/√Hz)
-     - Settling (us)
+     - Noise, worst corner (nV/√Hz)
+     - Shares of pair, sink and upper source per side at tt_27 (nV/√Hz)
+     - β·GBW at ss_125 (MHz)
+     - Settling, worst corner (us)
      - Result
    * - 1
-     - first schematic, tail 36 uA, sinks 45/12 um on ``cmc``
+     - first schematic, pair 80/1 um, tail 36 uA, sinks 45/12 um on ``cmc``
      - 57.1
      - 24.6
+     - 8.61, 10.11, 2.82
+     - 3.55
      - 0.85
      - misses the 35 uA ceiling
    * - 2
-     - tail 20 uA, sinks of 28 chains of two 20 um devices, boosters of 0.23 uA tail with their own cascode-gate legs
+     - pair 160/1 um, tail 20 uA, sinks of 28 chains of two 20 um devices, boosters of 0.23 uA tail with their own cascode-gate legs
      - 33.3 by hand
      - 26.1 by hand
+     - 8.95, 10.24, 5.19
+     - 1.92 by hand, 5.00
      - 1.55 at ss_125, 1.61 at sf_m40, on 4 corners
-     - misses settling. The boosters recover slowly from slewing, and the upper 20 um device of each chain, about 0.1 V into saturation, puts 1.5 to 1.8 pF on the folding node, which the sizing did not count.
+     - misses settling. The boosters recover slowly from slewing, and the upper 20 um device of each chain, about 0.1 V into saturation, puts 1.5 to 1.8 pF on the folding node, which the sizing did not count. The closed-loop response peaks, so its bandwidth reads high.
    * - 3
      - as 2, NMOS boosters at twice the current, booster cascode gates on ``rn`` and ``rp``
      - 32.7 to 33.4
      - 26.0 at ss_125, on 6 corners
+     - as 2
+     - 1.92 by hand, 2.45
      - 1.31 at ss_125, 1.73 at sf_m40, on 6 corners
      - misses settling. The NMOS booster loop rings near 10 MHz against the folding-node pole, which the 1.5 pF sets near 9 MHz.
    * - 4
      - as 3, booster mirrors at L = 1 um
      - not measured
      - not measured
+     - as 2
+     - 1.92 by hand, 2.44
      - 1.31 at ss_125, 1.35 at sf_m40, on 6 corners
      - misses settling for the same reason
    * - 5
-     - tail 20 uA, sinks of 14 chains of a 4 um over a 20 um device
-     - 33.1 by hand, 32.3 to 33.0
+     - pair 160/1 um, tail 20 uA, sinks of 14 chains of a 4 um over a 20 um device
+     - 33.1 by hand, 32.3 to 33.0 on 6 corners
      - 25.5 by hand, 25.45
+     - 8.95, 9.95, 4.83
+     - 1.91 by hand, 2.10
      - 1.10 by hand, 1.087
      - meets every target
    * - 6
-     - as 5, tail 19 uA
+     - as 5, tail 19 uA, sinks of 13 chains
      - 32.1 by hand
      - 26.1 by hand, 26.07
+     - 9.07, 10.19, 5.07
+     - 1.82 by hand, 1.99
      - 1.13 by hand, 1.096
      - meets every target
    * - 7
-     - as 5, tail 18 uA, the final sizing
+     - as 5, tail 18 uA, sinks of 13 chains, the final sizing
      - 31.1 by hand, 30.3 to 31.0
      - 26.9 by hand, 26.84
+     - 9.19, 10.61, 5.34
+     - 1.74 by hand, 1.88
      - 1.16 by hand, 1.124
      - meets every target
    * - 8
      - as 5, tail 17 uA
      - 30.1 by hand
      - 27.6 by hand, 27.83
+     - 9.31, 10.93, 5.65
+     - 1.65 by hand, 1.79
      - 1.21 by hand, 1.151
      - misses noise
    * - 9
-     - as 5, tail 18 uA, branches of 3 uA
+     - as 7, branches of 3 uA, sinks of 12 chains
      - 29.1 by hand
      - 26.0 by hand, 25.92
+     - 9.19, 10.20, 4.63
+     - 1.74 by hand, 1.90
      - 1.24 by hand, 1.259
      - misses settling
 
