@@ -54,13 +54,8 @@ namespace eval otasizing {
     proc deck {run name} {
         variable sims
         set folder [makeDirectory $name]
-        set lines [split [readfile [file join $run run.sp]] \n]
-        set end [lsearch -exact $lines ".include cells.spice"]
-        if {$end < 0} {
-            error "[file join $run run.sp] has no cells include"
-        }
         set fd [open [file join $folder header.spice] w]
-        puts $fd [join [lrange $lines 0 [expr {$end - 1}]] \n]
+        puts $fd [modelheader [file join $run run.sp]]
         close $fd
         file copy -force [file join $run cells.spice] [file join $folder cells.spice]
         file copy -force [file join $::root tests cases $name.sp] $folder
