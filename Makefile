@@ -7,7 +7,8 @@ CONFIG := signoff/thetra.toml
 CELLS := $(basename $(notdir $(wildcard layout/*.tcl)))
 LIBRARY := $(wildcard lib/*.tcl)
 MAGS := $(CELLS:%=build/mag/%.mag)
-PRIMITIVES := $(filter diffpair_% mirror_% tgate_% mimarray_% ptapring_% dnwring_% pnparray_%,$(CELLS))
+PRIMITIVES := $(filter diffpair_% mirror_% bank_% tgate_% mimarray_% ptapring_% dnwring_% pnparray_%,$(CELLS))
+BLOCKS := ota
 
 export PDK_ROOT
 
@@ -17,6 +18,8 @@ export PDK_ROOT
 all: layout signoff
 
 layout: $(MAGS)
+
+build/mag/ota.mag: design/ota_sizes.txt
 
 build/mag/%.mag: layout/%.tcl $(LIBRARY)
 	@mkdir -p build/log
@@ -32,9 +35,12 @@ test: $(ROUTE)
 $(ROUTE): benches/tgate_ron.sp $(wildcard spice/tgate_*.spice) $(CONFIG)
 	-signoff sim $(CONFIG) tgate_ron --corner ss_m40 --schematic
 
-check-layout: $(PRIMITIVES:%=build/mag/%.mag)
+# The primitives inside a block are the parts that its layout uses.
+check-layout: $(PRIMITIVES:%=build/mag/%.mag) $(BLOCKS:%=build/mag/%.mag)
 	@mkdir -p build/log
-	@THETRA_LAYOUTS="$^" $(MAGIC) checks/matching.tcl </dev/null >build/log/check-layout.log 2>&1; status=$$?; \
+	@parts=$$(sed -n 's|^use \([^ ]*\) .*|build/mag/\1.mag|p' $(BLOCKS:%=build/mag/%.mag) | sort -u); \
+	[ -n "$$parts" ] || { echo "check-layout: no parts found in $(BLOCKS)"; exit 1; }; \
+	THETRA_LAYOUTS="$(PRIMITIVES:%=build/mag/%.mag) $$parts" $(MAGIC) checks/matching.tcl </dev/null >build/log/check-layout.log 2>&1; status=$$?; \
 	if [ -f build/check/report ]; then cat build/check/report; else cat build/log/check-layout.log; status=1; fi; \
 	exit $$status
 

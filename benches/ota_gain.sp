@@ -63,8 +63,39 @@ dtopcmc cmc vdd clamp
 dbottomcmc vss cmc clamp
 .model clamp d is=1e-15
 
+* KLU factors the extracted cell's resistor meshes about ten times faster
+* than Sparse 1.3.
+.option klu
+
+* Newton starts each operating point from these seeds, the tt_m40 operating
+* point, where the mismatch samples run. The control section replaces them
+* with the cell's own operating point, found once by gmin stepping at the
+* other corners, so that every later operating point takes some 30
+* iterations in place of 600 to 1,200.
+.param seed_vbp=0.54 seed_vbn=0.68 seed_rn=0.75 seed_rp=0.57 seed_refn=0.22 seed_refp=1.6 seed_xa=0.22 seed_xb=0.22
++ seed_ya=1.6 seed_yb=1.6 seed_gna=0.91 seed_gnb=0.91 seed_gpa=0.48 seed_gpb=0.48 seed_s=1.39
++ seed_xbna_t=1.29 seed_xbna_fr=0.1 seed_xbna_fi=0.1 seed_xbna_dr=0.72 seed_xbnb_t=1.29 seed_xbnb_fr=0.1 seed_xbnb_fi=0.1 seed_xbnb_dr=0.72
++ seed_xbpa_t=0.89 seed_xbpa_fr=1.65 seed_xbpa_fi=1.65 seed_xbpa_dr=0.59 seed_xbpb_t=0.89 seed_xbpb_fr=1.65 seed_xbpb_fi=1.65 seed_xbpb_dr=0.59
+.nodeset v(xdut.vbp)={seed_vbp} v(xdut.vbn)={seed_vbn} v(xdut.rn)={seed_rn} v(xdut.rp)={seed_rp} v(xdut.refn)={seed_refn}
++ v(xdut.refp)={seed_refp} v(xdut.xa)={seed_xa} v(xdut.xb)={seed_xb} v(xdut.ya)={seed_ya} v(xdut.yb)={seed_yb}
++ v(xdut.gna)={seed_gna} v(xdut.gnb)={seed_gnb} v(xdut.gpa)={seed_gpa} v(xdut.gpb)={seed_gpb} v(xdut.s)={seed_s}
++ v(xdut.xbna_t)={seed_xbna_t} v(xdut.xbna_fr)={seed_xbna_fr} v(xdut.xbna_fi)={seed_xbna_fi} v(xdut.xbna_dr)={seed_xbna_dr}
++ v(xdut.xbnb_t)={seed_xbnb_t} v(xdut.xbnb_fr)={seed_xbnb_fr} v(xdut.xbnb_fi)={seed_xbnb_fi} v(xdut.xbnb_dr)={seed_xbnb_dr}
++ v(xdut.xbpa_t)={seed_xbpa_t} v(xdut.xbpa_fr)={seed_xbpa_fr} v(xdut.xbpa_fi)={seed_xbpa_fi} v(xdut.xbpa_dr)={seed_xbpa_dr}
++ v(xdut.xbpb_t)={seed_xbpb_t} v(xdut.xbpb_fr)={seed_xbpb_fr} v(xdut.xbpb_fi)={seed_xbpb_fi} v(xdut.xbpb_dr)={seed_xbpb_dr}
++ v(inp)=0.3 v(inn)=0.3 v(loadp)=0.9 v(loadn)=0.9 v(outp)=0.9 v(outn)=0.9
++ v(cmc)=0.74 v(servocm)=0.74 v(drivep)=0.3 v(driven)=0.3 v(servop)=0.3 v(servon)=0.3
 .control
 set num_threads=1
+
+* seed the operating point
+set seeds = ( vbp vbn rn rp refn refp xa xb ya yb gna gnb gpa gpb s xbna_t xbna_fr xbna_fi xbna_dr xbnb_t xbnb_fr xbnb_fi xbnb_dr xbpa_t xbpa_fr xbpa_fi xbpa_dr xbpb_t xbpb_fr xbpb_fi xbpb_dr )
+op
+foreach node $seeds
+  let seed = v(xdut.$node)
+  alterparam seed_$node = $&seed
+end
+reset
 setplot const
 let gains = vector(17)
 let held = 1
@@ -82,6 +113,12 @@ foreach name $names
   if missed > 1m | drift > 1m
     echo "ota_gain: output held at $&missed V off level $&const.level and $&drift V off common mode"
     let const.held = 0
+  end
+
+  * A level whose output is not held voids the figures, so the rest are not
+  * run. Each of them would take hundreds of gmin steps on a faulty cell.
+  if const.held = 0
+    break
   end
 
   * differential voltage injection

@@ -5,7 +5,7 @@ namespace eval matching {
         n {nsubdiff nsubdiffcont}
     }
     variable diffusions {ndiff ndiffc pdiff pdiffc nmos pmos nmoslvt pmoslvt}
-    variable classes {diffpair mirror tgate mimarray ptapring dnwring pnparray}
+    variable classes {diffpair mirror bank tgate mimarray ptapring dnwring pnparray}
 }
 
 # rectangles of a magic layout by layer
@@ -539,7 +539,7 @@ proc matching::check {file folder} {
     set notes {}
     set own 0
     switch -- $class {
-        diffpair - mirror {
+        diffpair - mirror - bank {
             lassign [dummies $layers $units] found count
             lappend faults {*}$found
             lappend notes "$count end dummies"

@@ -1,7 +1,7 @@
 OTA benches
 ===========
 
-Three benches of the ``ota`` cell feed rows of the specification. ``benches/ota_gain.sp``, ``benches/ota_noise.sp`` and ``benches/ota_offset.sp`` feed the rows ``ota_gain``, ``ota_noise`` with ``ota_supply``, and ``ota_offset``. They are plain ngspice decks that ``signoff`` runs on the extracted cell, the first two at every corner and the third over mismatch samples at the typical corners. Each prints its figures as ``name = value``. The gain and noise benches have a short form, which ``signoff`` runs, and a long form, selected by ``.param long = 1``, which prints the tables as well.
+Three benches of the ``ota`` cell feed rows of the specification. ``benches/ota_gain.sp``, ``benches/ota_noise.sp`` and ``benches/ota_offset.sp`` feed the rows ``ota_gain``, ``ota_noise`` with ``ota_supply``, and ``ota_offset``. They are plain ngspice decks that ``signoff`` runs on the extracted cell, the first two at every corner and the third over mismatch samples at tt_m40, the first typical corner of the specification. Each prints its figures as ``name = value``. The gain and noise benches have a short form, which ``signoff`` runs, and a long form, selected by ``.param long = 1``, which prints the tables as well.
 
 All three instantiate the cell by its ports, ``xdut inp inn outp outn cmc ibias vdd vss ota``, supply it from ``{vdd}`` and drive 1 uA into ``ibias`` from ``vdd``. They hold the OTA at the converter's operating point.
 
@@ -32,7 +32,16 @@ Servo
 
 The OTA has no DC feedback of its own in the converter, so a bench-side servo sets its operating point. Two ideal controlled sources compare the outputs with their targets. One drives the two inputs at ``vcmi`` plus and minus half of 1000 times the error of the differential output level, through 1 MOhm and an inductor of 1e19 H each. The other drives ``cmc`` at vdd/2 plus 1000 times the error of the output common mode, through 1 GOhm into a 1 F capacitor. The parameter ``servo`` multiplies both gains. At DC the inductors are shorts and the capacitor is open, so the servo holds the level and the common mode. At the measuring frequencies the inductors are open and the capacitor holds ``cmc``, so the servo carries less than 1e-5 of the signal.
 
-Diodes clamp the servo's nodes to within a diode drop of the rails. A linear servo without them can settle a transistor OTA at a false operating point, such as a ``cmc`` of several hundred volts. After each operating point a bench checks that the differential output is within 1 mV of its level and the common mode within 1 mV of ``vcm``. If either is missed, the bench names the level and prints no figure, so the row fails.
+Diodes clamp the servo's nodes to within a diode drop of the rails. A linear servo without them can settle a transistor OTA at a false operating point, such as a ``cmc`` of several hundred volts. After each operating point a bench checks that the differential output is within 1 mV of its level and the common mode within 1 mV of ``vcm``. If either is missed, the bench names the level and prints no figure, so the row fails. The gain bench then stops, since its remaining levels could not give a figure and each would take hundreds of gmin steps on a faulty cell.
+
+Operating point
+---------------
+
+The OTA does not converge from an all-zero start. Newton's method fails and ngspice falls back to gmin stepping, which takes 600 to 1,200 iterations for each operating point, and the gain bench solves 51 of them at each corner. On the extracted cell, whose netlist holds some 12,000 resistors, an iteration takes about 10 ms. Each bench therefore seeds Newton's method. Parameters ``seed_NET`` hold a voltage for each of 31 inner nets of the cell, the bias lines, the folding nodes, the cascode gates and the boosters' inner nodes, and a ``.nodeset`` applies them. Their defaults are the tt_m40 operating point, where ``signoff`` runs the mismatch samples. The control section first solves one operating point, sets every seed to the voltage found with ``alterparam`` and reloads the circuit with ``reset``, after which each operating point takes some 30 iterations. ``reset`` keeps a run's mismatch sample.
+
+The seeded nets are named as in the schematic. Each booster brings its inner nodes out as ports on nets such as ``xbna_t``, so that the schematic and the extracted cell share the names, and the layout names the other seeded nets on their trunks. The test stand-in carries the same nets, each through 1 MOhm to ``vss``.
+
+The gain, settle and offset benches factor the matrix with KLU, which is about ten times faster than Sparse 1.3 on the extracted cell. ngspice runs no noise analysis under KLU, so the noise bench seeds its operating point with KLU and turns back to Sparse with ``option sparse`` before it measures.
 
 Gain bench
 ----------
@@ -154,31 +163,30 @@ Row
    * - ``ota_offset``
      - ``ota_offset.vos_mv``
      - -5 mV to 5 mV
-     - 40 at the typical corners
+     - 40 at tt_m40
      - ``3sigma``
 
-``signoff`` judges the mean less and plus three standard deviations of the samples, with the standard deviation taken over n - 1. The row has a minimum of -5 mV besides its maximum of 5 mV because ``vos_mv`` is signed, and a maximum alone would leave the negative end unjudged. The cell has no layout, so the row fails, and its item ``ota_offset/schematic`` holds the schematic to it. The row is listed in ``signoff/pending`` until the layout exists.
+``signoff`` judges the mean less and plus three standard deviations of the samples, with the standard deviation taken over n - 1. The row has a minimum of -5 mV besides its maximum of 5 mV because ``vos_mv`` is signed, and a maximum alone would leave the negative end unjudged. ``signoff run`` runs the samples on the extracted cell at tt_m40, the first typical corner of the specification.
 
 Results
 ~~~~~~~
 
-``signoff sim signoff/thetra.toml ota_offset --schematic --corner tt_27 --samples 40`` read these figures on the schematic of the *OTA* document.
+``signoff run signoff/thetra.toml`` read the first two columns on the extracted cell, and ``signoff sim signoff/thetra.toml ota_offset --schematic --corner tt_27 --samples 40`` the third on the schematic, with the end dummies that the layout adds.
 
 .. list-table::
    :header-rows: 1
 
-   * - Figure at tt_27, 40 samples
-     - Value (mV)
-   * - mean
-     - -0.225
-   * - standard deviation
-     - 0.627
+   * - Figure, 40 samples
+     - Extracted, tt_m40 (mV)
+     - Schematic, tt_27 (mV)
    * - mean less 3 sigma
-     - -2.105
+     - -1.962
+     - -2.137
    * - mean plus 3 sigma
-     - 1.656
+     - 1.662
+     - 1.690
 
-``signoff sim signoff/thetra.toml ota_offset --schematic --samples 0`` read the systematic offset at all 15 corners between -3.9e-9 mV and 8.5e-9 mV, which is zero within the solver's tolerance, as the cell is symmetric. Each sample is one operating point and takes under a second on one thread.
+``signoff sim signoff/thetra.toml ota_offset --schematic --samples 0`` read the systematic offset at all 15 corners between -3.9e-9 mV and 8.5e-9 mV, which is zero within the solver's tolerance, as the cell is symmetric. That run predates the end dummies in the schematic. On the extracted cell each sample takes about 8 s on one thread.
 
 Test
 ~~~~

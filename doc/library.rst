@@ -63,13 +63,17 @@ Leaf cells
    * - ``sdcontact DEVICE X Y W``
      - a source or drain contact column from diffusion to metal1
    * - ``tap TYPE X1 Y1 X2 Y2``
-     - a ``ptap`` or ``ntap`` strip contacted to metal1
+     - a ``ptap`` or ``ntap`` strip with li and metal1 along its length and one contact every 12 um or less
    * - ``stack BOTTOM TOP X1 Y1 X2 Y2``
      - a contact region from diffusion, tap or poly up to li or metal1
    * - ``via LEVEL X Y``
      - a via1, via2 or via3 with its metal ends
+   * - ``wire NET Y PINS``
+     - metal4 risers from each pin, metal2 or metal3, to a metal3 trunk at height Y; refuses a riser that comes within the metal4 spacing of another net's riser, a trunk that comes within the metal3 spacing of another net's trunk, and a trunk through a placed part
    * - ``mimunit X Y SIDE``
      - one MiM unit, a square capm of side SIDE with its lower left corner at X Y on a metal3 plate, contacted over its whole area by mimcc to a metal4 patch; refuses SIDE under the kit's minimum and off the 5 nm grid
+
+A tap strip carries one contact every 12 um or less, not a full row of cuts. Each cut is a node in resistance extraction, and with full rows the OTA's rings gave an extracted netlist of 70,000 resistors, which made each Newton iteration of its benches a hundred times slower than on the schematic or worse. The kit's latch-up rule reaches 15 um from a tap contact, so the sparse contacts still cover every diffusion of the library's rows.
 
 Primitives
 ----------
@@ -93,6 +97,10 @@ Primitives
      - a deep n-well under an n-well ring that overlaps its edge by the kit's inner and outer margins, with an n-tap ring in the middle of the n-well ring; refuses a size under the deep n-well width or with an opening under the n-well spacing
    * - ``mirror DEVICE W L LC COUNTS ROWS COLUMNS``
      - a cascode mirror array of branches with the unit counts given as a dictionary, placed point-symmetric on a grid of units, with an end dummy of the mirror's W and L at both ends of every row, in a tap ring with a tap row between the unit rows
+   * - ``bank DEVICE ROWS ?OPTIONS?``
+     - rows of fingers in one tap ring, each row a width and a sequence of strips and gates from ``chain``, with an end dummy at both ends of every row and every net on a metal3 strap beside the ring; options set the dummies' gate net, the ring's net, the strap sides and the strap order
+   * - ``chain CHAIN ...`` and ``flip CHAIN``
+     - a row's sequence from chains that share their end strips, and a chain read from its other end; refuse a chain without a closing strip and a chain that does not begin on the strip that the one before it ends on
    * - ``mimarray TABLE SIDE ROWS COLUMNS``
      - MiM units of side SIDE placed by an assignment table of ROWS x COLUMNS units inside a ring of dummy units, each plate routed to its own port; refuses a table of another size, an odd number of columns, a capacitor off the centre and an n side that is not the mirror image of the p side
    * - ``tgate W L FINGERS``
@@ -103,7 +111,7 @@ Differential pair
 
 A pair's dummies take the pair's source on their outer strip and the rail on their gate, which keeps them off. Each half row ends on drains of one device, so each drain carries the dummies of two half rows. The tap column is there because Magic's latch-up rules in the full style are met only within about 7.5 um of a tap contact.
 
-The dummies of a pair appear in its schematic as devices of their own, gate on the rail. Drain, source and gate tracks are metal2. Each drain has two tracks in the channel between the rows, joined by metal1 jumpers at both ends, and the two gate channels stack their tracks in opposite orders. The gate tracks of both rows join on metal3 straps outside the ring, ``ga`` on the left and ``gb`` on the right, each beside a strap of the rail.
+The dummies of a pair appear in its schematic as devices of their own, gate on the rail. Drain, source and gate tracks are metal2, and the drain and source tracks end in pins on both sides, so that a block wires each drain from its own side. Each drain has two tracks in the channel between the rows, joined by metal1 jumpers at both ends, and the two gate channels stack their tracks in opposite orders. The gate tracks of both rows join on metal3 straps outside the ring, ``ga`` on the left and ``gb`` on the right, each beside a strap of the rail.
 
 The wiring capacitances below come from the pex netlist of ``signoff run signoff/thetra.toml --only pex`` on ``diffpair_p_w5l1x8``. They show what the symmetric routing buys.
 
@@ -162,6 +170,13 @@ The mirror's wiring capacitances below come from the pex netlist of ``signoff ru
    * - drain to ``vss``
      - 4.36
      - 4.47
+
+Bank
+----
+
+A bank is the library's general array of current sources and small devices, for rows that neither ``diffpair`` nor ``mirror`` fits. A chain is a list of strips and gates from a source strip to a drain strip, such as ``vss ibias 20 sa ibias 4 xa`` for a 4 um device over a 20 um device, and a row is a sequence of chains in which neighbours share the strip between them. Two chains of one branch share a drain when the second is flipped, and a chain may share a drain with a chain of another branch on the same drain net. A lone chain stands at a row end with its drain beside the dummy. Each row may have its own width, and each gate its own length.
+
+The bank adds a dummy at both ends of every row with the length of its neighbour, its gate on the off rail and its outer strip on the ring's net. A dummy whose inner strip is a signal net is a device of the schematic, and one with all its terminals on the rail is dropped by LVS. Strips on the ring's net run down on metal1 to the tap row or ring below, and dummy gates on the ring's net run up to the next one. Every other strip net has a metal2 track below its row and every other gate net one above, and each net leaves on one metal3 strap beside the ring, gates on the left and strips on the right unless the block asks otherwise. Banks that a block stacks in one column take the same strap order for the nets they share, so their straps meet in the same columns. A pfet bank in a well of its own, such as a pair whose well is its source, takes that net as the ring's net and ``vdd`` as the dummies' gate.
 
 Transmission gate
 -----------------
@@ -488,6 +503,12 @@ Cells
    * - ``tgate_w0p42l0p3x2``
      - the summing-node switch, two fingers of 0.42/0.3 per device, dummies of one finger
      - ``a b on off vdd vss``
+   * - ``bank_n_w5l20u4_1x2x2``
+     - stacked nfet chains of a 4 um finger over a 20 um finger on one gate, a reference chain and two branches of two chains, as in the OTA's sinks
+     - ``dref da db xref xa xb g vss``
+   * - ``bank_p_w5l4_1x4x4``
+     - a pfet mirror of 5/4 um fingers on one gate, a reference finger and two branches of four, as in the OTA's upper sources
+     - ``dref da db g vdd``
    * - ``mimarray_w11_5x8``
      - the converter's capacitors C1 to C4 of both sides, 40 MiM units of 11.0 x 11.0 um in 5 rows of 8 inside a ring of 30 dummy units
      - ``c1p_top c1p_bottom`` to ``c4n_top c4n_bottom``, ``vss``
@@ -592,7 +613,7 @@ The wiring term is the capacitance that Magic's extraction adds between the meta
 Layout check
 ------------
 
-``make check-layout`` runs ``checks/matching.tcl`` in Magic on every built primitive and prints one line for each, ending in ``pass`` or ``fail`` with what was found. It exits non-zero when a primitive fails, when a layout is missing or cannot be read, when a cell's name begins with no known primitive, and when the check does not finish.
+``make check-layout`` runs ``checks/matching.tcl`` in Magic on every built primitive and on every part that a block's layout places, and prints one line for each, ending in ``pass`` or ``fail`` with what was found. It exits non-zero when a primitive fails, when a layout is missing or cannot be read, when a cell's name begins with no known primitive, and when the check does not finish.
 
 The check reads each layout in two ways. It parses the ``.mag`` file into the rectangles of every layer, refusing any line it cannot read, and it extracts the cell with Magic for its devices, each with its type, lower left corner, size and terminal nets. It takes the kind of primitive from the first word of the cell's name, which every primitive cell carries, and nothing from the procedures that drew the cell.
 
@@ -601,7 +622,7 @@ The check reads each layout in two ways. It parses the ``.mag`` file into the re
 
    * - Primitive
      - What must hold
-   * - ``diffpair``, ``mirror``
+   * - ``diffpair``, ``mirror``, ``bank``
      - Gates of one height that share a diffusion form a row. Each row has at least three gates, and both end gates have the W and L of the gate beside them and their gate on ``vdd`` or ``vss``. Every transistor lies inside a closed ring of the tap type of its body.
    * - ``ptapring``, ``dnwring``
      - Every transistor lies inside a closed p-tap ring, or n-tap ring for ``dnwring``.

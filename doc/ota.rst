@@ -1,7 +1,7 @@
 OTA
 ===
 
-The cell ``ota`` is the converter's amplifier: a fully differential folded cascode with a PMOS input pair, gain-boosted cascodes on both sides, long stacked folding sinks, a bias generator fed by 1 uA at ``ibias``, and a common-mode control input for the separate ``cmfb`` cell. Its schematic is ``spice/ota.spice``. It has no layout yet. The cell draws about 31 uA with its reference, meets its noise and settling targets with little to spare, and its gain lies some 30 dB above its target.
+The cell ``ota`` is the converter's amplifier: a fully differential folded cascode with a PMOS input pair, gain-boosted cascodes on both sides, long stacked folding sinks, a bias generator fed by 1 uA at ``ibias``, and a common-mode control input for the separate ``cmfb`` cell. Its schematic is ``spice/ota.spice`` and its layout ``layout/ota.tcl``, built from the library's primitives. The cell draws about 31 uA with its reference, meets its noise and settling targets with little to spare, and its gain lies some 30 dB above its target, on the schematic and on the extracted layout alike.
 
 Design
 ------
@@ -30,7 +30,7 @@ The references ``refn`` and ``refp`` set the folding nodes and the sources of th
    * - ``vdd``, ``vss``
      - 1.8 V supply and ground
 
-Every device of the schematic is written as fingers with ``nf=1``, ``m`` the finger count and ``mult`` equal to ``m``. The kit scales the threshold mismatch of an instance by ``mult`` and not by ``m``, so without ``mult`` every finger of an instance would share one draw.
+Every device of the schematic is written as fingers with ``nf=1``, ``m`` the finger count and ``mult`` equal to ``m``. The kit scales the threshold mismatch of an instance by ``mult`` and not by ``m``, so without ``mult`` every finger of an instance would share one draw. The schematic also holds the layout's end dummies whose strips are not all on a rail, named ``XDUM``, so that LVS compares them, and each booster brings its inner nodes ``t``, ``fr``, ``fi`` and ``dr`` out as ports on nets such as ``xbna_t``, which the benches seed by name in the schematic and the extracted cell alike.
 
 Sizing
 ------
@@ -206,128 +206,300 @@ The table gives the current that each branch draws from ``vdd`` at the operating
 
 Bias, references and boosters draw 5.0 uA together, with the 1 uA reference.
 
+Layout
+------
+
+``layout/ota.tcl`` builds the cell from the library's primitives and reads every size from ``design/ota_sizes.txt``, the file that the schematic follows. Each primitive is a subcell of its own, named by its parameters or, for the small banks of the bias and the boosters, by its role, and ``make check-layout`` checks every one of them. The figure is rendered from the built GDS by ``doc/figures/render.py``.
+
+.. image:: figures/ota.png
+   :alt: OTA layout
+
+The cell stands in four rows from ``vss`` up, with side b the mirror image of side a about the vertical axis through the pair. Each part keeps its wiring on metal1 and metal2 and hands every net out on a metal3 strap beside its ring. Between the rows lie channels of metal3 trunks, one for each net, and metal4 risers join the straps to their trunks. The folding nodes, the cascode gates and the outputs take mirrored straps and risers on the two sides. The supplies have trunks in two channels each, joined by a riser outside the rows, so that no supply riser crosses a row.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Parts
+   * - 1
+     - the folding sinks and the two bias chains, ``bank_n_w5l20u4_1x1x2x2x11x11``
+   * - 2
+     - the input pair ``diffpair_p_w5l1x32`` in the middle, the NMOS cascodes ``bank_n_w5l0p5x2`` beside it and the NMOS boosters beyond them, each the banks ``bank_n_boostn``, ``bank_p_boostn`` and ``bank_p_boostn_pair``
+   * - 3
+     - the upper sources, the ``vbp`` diode and the tail, ``bank_p_w5l4_1x4x4x18``, in the middle, the PMOS cascodes ``bank_p_w5l0p5x6`` beside it and the PMOS boosters beyond them, each ``bank_n_boostp`` under ``bank_p_boostp``
+   * - 4
+     - the bias generator and the references, ``bank_n_bias``, ``bank_p_bias`` and ``bank_p_refp``, the last in an n-well tied to ``refp``
+
+The sinks are 28 chains of a 4 um device over a 20 um device in four rows of seven. Each side's 13 chains pair off on shared drains, which leaves one chain of each side and the two bias chains, and each of these stands alone at one end of a row beside its dummy. Rows 3 and 4 are rows 2 and 1 turned about the array's centre with the sides exchanged.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row of the sinks
+     - Chains from the left
+   * - 1
+     - ``XBN``, two of ``XSA``, two of ``XSB``, two of ``XSA``
+   * - 2
+     - ``XSA``, two of ``XSB``, two of ``XKA``, two of ``XSB``
+   * - 3
+     - two of ``XSA``, two of ``XKB``, two of ``XSA``, ``XSB``
+   * - 4
+     - two of ``XSB``, two of ``XSA``, two of ``XSB``, ``XBM``
+
+The source bank holds the upper sources and the diode in its first row, ``XBP`` at the left end and the fingers of ``XUA`` and ``XUB`` as UA UB UB UA pairs, and the 18 tail fingers in the two rows above it. The tail's rows take the tail's own width, so the tail fault below changes only them.
+
+The cell measures 244.1 by 191.0 um, and ``signoff run`` reports 46,687 um² as ``ota.area_um2``, against a design target of 15,000 um². Its parts alone take 23,900 um²: the sinks 10,000 um², the four boosters 7,800 um², the bias and references 2,750 um², the source bank 1,700 um², the pair 1,250 um² and the four cascode banks 470 um². The sinks set the area. Their 28 chains of 5 by 24 um hold 3,360 um² of gate for the noise budget, and each row carries the tracks of up to eight nets. Every part has its own ring, straps and end dummies, and the channels between the rows and the space beside the rows that are narrower than the sinks take the other half of the cell. The target is out of reach with these sinks, since they and the boosters alone exceed it.
+
 Results
 -------
 
-The figures below are the schematic's. Gain, noise and supply come from ``signoff sim signoff/thetra.toml ota_gain --schematic`` and ``ota_noise --schematic`` at all 15 corners, which ``signoff run`` repeats for its rows, and the closed-loop bandwidth and settling time from ``signoff sim signoff/thetra.toml ota_settle --schematic``. In ``ota_settle`` the OTA alone settles a 0.8 V differential output step in the transfer feedback, with a continuous common-mode control of unit gain.
+The rows of the specification are judged on the extracted cell. The extracted figures below come from ``signoff run signoff/thetra.toml``, which simulates ``ota_gain`` and ``ota_noise`` on the netlist that pex writes with wire resistance at all 15 corners, and the schematic's from ``signoff sim signoff/thetra.toml ota_gain ota_noise --schematic`` on the same decks. The gain is the least over ±0.8 V of output.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - Gain over ±0.8 V (dB)
-     - Gain over ±0.55 V (dB)
-     - Noise at 100 kHz (nV/√Hz)
-     - Supply (uA)
+     - Gain, extracted (dB)
+     - Gain, schematic (dB)
+     - Noise, extracted (nV/√Hz)
+     - Noise, schematic (nV/√Hz)
+     - Supply, extracted (uA)
+     - Supply, schematic (uA)
+   * - tt_m40
+     - 122.94
+     - 122.99
+     - 17.08
+     - 17.06
+     - 30.55
+     - 30.50
+   * - tt_27
+     - 123.91
+     - 123.96
+     - 21.71
+     - 21.69
+     - 30.77
+     - 30.73
+   * - tt_125
+     - 122.59
+     - 122.69
+     - 26.81
+     - 26.78
+     - 30.92
+     - 30.89
+   * - ss_m40
+     - 123.28
+     - 123.33
+     - 17.06
+     - 17.05
+     - 30.41
+     - 30.37
+   * - ss_27
+     - 124.29
+     - 124.35
+     - 21.69
+     - 21.67
+     - 30.67
+     - 30.64
+   * - ss_125
+     - 122.71
+     - 122.80
+     - 26.81
+     - 26.79
+     - 30.88
+     - 30.85
+   * - ff_m40
+     - 122.56
+     - 122.61
+     - 17.09
+     - 17.08
+     - 30.68
+     - 30.64
+   * - ff_27
+     - 123.48
+     - 123.54
+     - 21.73
+     - 21.71
+     - 30.86
+     - 30.82
+   * - ff_125
+     - 122.39
+     - 122.49
+     - 26.80
+     - 26.78
+     - 30.98
+     - 30.95
+   * - sf_m40
+     - 122.35
+     - 122.41
+     - 17.14
+     - 17.12
+     - 30.37
+     - 30.33
+   * - sf_27
+     - 123.47
+     - 123.53
+     - 21.77
+     - 21.75
+     - 30.63
+     - 30.60
+   * - sf_125
+     - 122.50
+     - 122.59
+     - 26.86
+     - 26.84
+     - 30.83
+     - 30.80
+   * - fs_m40
+     - 123.49
+     - 123.53
+     - 17.02
+     - 17.01
+     - 30.72
+     - 30.68
+   * - fs_27
+     - 124.30
+     - 124.35
+     - 21.65
+     - 21.64
+     - 30.90
+     - 30.86
+   * - fs_125
+     - 122.60
+     - 122.69
+     - 26.76
+     - 26.73
+     - 31.01
+     - 30.98
+
+The extracted cell loses 0.04 to 0.10 dB of gain and gains 0.02 nV/√Hz of noise and 0.03 to 0.04 uA of supply against the schematic. The least extracted gain is 122.35 dB at sf_m40 against 66 dB, the most noise 26.86 nV/√Hz at sf_125 against 30 nV/√Hz and the design target of 27, and the most supply 31.01 uA at fs_125 against 35 uA. Over ±0.55 V the schematic's least gain is 125.72 dB, at sf_m40.
+
+``signoff run`` takes the 40 mismatch samples of ``ota_offset`` at tt_m40, the first typical corner of the specification. On the extracted cell their 3-sigma band runs from -1.96 mV to 1.66 mV against ±5 mV, a mean of -0.15 mV and a standard deviation of 0.60 mV. ``signoff sim signoff/thetra.toml ota_offset --schematic --corner tt_27 --samples 40`` read -2.14 mV to 1.69 mV on the schematic.
+
+In ``ota_settle`` the OTA alone settles a 0.8 V differential output step in the transfer feedback, with a continuous common-mode control of unit gain. The deck prints the closed-loop bandwidth, which is β·GBW, the settling time to 1/16384 of the step, the overshoot past the final value and the phase margin of a second-order loop with that overshoot. The schematic's figures at 15 corners come from ``signoff sim signoff/thetra.toml ota_settle --schematic``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
      - β·GBW (MHz)
      - Settling to 1/16384 (us)
+     - Overshoot (%)
+     - Phase margin from the overshoot (degrees)
    * - tt_m40
-     - 123.0
-     - 126.4
-     - 17.06
-     - 30.50
      - 2.68
-     - 0.918
+     - 0.919
+     - 8.2
+     - 61
    * - tt_27
-     - 124.0
-     - 127.0
-     - 21.69
-     - 30.73
      - 2.19
-     - 1.018
+     - 1.017
+     - 7.2
+     - 62
    * - tt_125
-     - 122.7
-     - 126.4
-     - 26.78
-     - 30.89
      - 1.89
-     - 1.117
+     - 1.112
+     - 5.9
+     - 63
    * - ss_m40
-     - 123.3
-     - 126.7
-     - 17.05
-     - 30.37
      - 2.66
      - 0.924
+     - 8.8
+     - 60
    * - ss_27
-     - 124.4
-     - 127.3
-     - 21.67
-     - 30.64
      - 2.18
      - 1.023
+     - 7.6
+     - 61
    * - ss_125
-     - 122.8
-     - 126.7
-     - 26.79
-     - 30.85
      - 1.88
-     - 1.124
+     - 1.118
+     - 6.1
+     - 63
    * - ff_m40
-     - 122.6
-     - 126.0
-     - 17.08
-     - 30.64
      - 2.69
      - 0.912
+     - 7.7
+     - 61
    * - ff_27
-     - 123.5
-     - 126.5
-     - 21.71
-     - 30.82
      - 2.19
-     - 1.012
+     - 1.011
+     - 6.9
+     - 62
    * - ff_125
-     - 122.5
-     - 126.0
-     - 26.78
-     - 30.94
      - 1.90
-     - 1.110
+     - 1.105
+     - 5.7
+     - 64
    * - sf_m40
-     - 122.4
-     - 125.7
-     - 17.12
-     - 30.33
-     - 2.65
-     - 0.916
+     - 2.66
+     - 0.917
+     - 8.4
+     - 60
    * - sf_27
-     - 123.5
-     - 126.5
-     - 21.75
-     - 30.60
      - 2.19
      - 1.016
+     - 7.3
+     - 62
    * - sf_125
-     - 122.6
-     - 126.1
-     - 26.84
-     - 30.80
      - 1.89
-     - 1.111
+     - 1.106
+     - 5.9
+     - 63
    * - fs_m40
-     - 123.5
-     - 126.9
-     - 17.01
-     - 30.67
      - 2.69
      - 0.920
+     - 8.1
+     - 61
    * - fs_27
-     - 124.3
-     - 127.4
-     - 21.64
-     - 30.86
-     - 2.18
-     - 1.019
+     - 2.19
+     - 1.018
+     - 7.2
+     - 62
    * - fs_125
-     - 122.7
-     - 126.6
-     - 26.73
-     - 30.98
      - 1.89
-     - 1.120
+     - 1.116
+     - 5.9
+     - 63
 
-Every corner meets the design targets. ``signoff sim signoff/thetra.toml ota_offset --schematic --corner tt_27 --samples 40`` read a mean offset of -0.23 mV and a standard deviation of 0.63 mV, so the 3-sigma band runs from -2.11 mV to 1.66 mV against ±5 mV. A loop-gain sweep with the probes of ``ota_gain`` at 0 V output, run by hand on the decks of the same ``ota_gain`` runs, crosses unity at 2.82 MHz at sf_m40 and 2.00 MHz at ss_125 with 87.7 and 88.3 degrees of phase margin, and 37 dB of gain margin where the phase reaches -180 degrees near 80 MHz.
+The overshoot of a 0.8 V step includes slewing and the boosters' recovery, so the phase margin that it implies lies well under the 88 degrees that the small-signal loop gain shows. A loop-gain sweep with the probes of ``ota_gain`` at 0 V output, run by hand on the schematic decks of ``ota_gain``, crosses unity at 2.82 MHz at sf_m40 and 2.00 MHz at ss_125 with 87.7 and 88.3 degrees of phase margin, and 37 dB of gain margin where the phase reaches -180 degrees near 80 MHz.
+
+``signoff sim signoff/thetra.toml ota_settle --corner ss_125`` and ``--corner sf_m40`` ran the same deck on the extracted cell.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ss_125, extracted
+     - ss_125, schematic
+     - sf_m40, extracted
+     - sf_m40, schematic
+   * - β·GBW (MHz)
+     - 1.94
+     - 1.88
+     - 2.82
+     - 2.66
+   * - settling to 1/16384 (us)
+     - 1.162
+     - 1.118
+     - 1.192
+     - 0.917
+   * - overshoot (%)
+     - 16.3
+     - 6.1
+     - 21.0
+     - 8.4
+   * - phase margin from the overshoot (degrees)
+     - 52
+     - 63
+     - 47
+     - 60
+
+The extracted cell rings more than the schematic and settles within the 1.2 us target by 38 ns at ss_125 and 8 ns at sf_m40 only. The wiring adds about 180 fF to each folding node and 35 fF to each booster's output, beside its 5/1 um MOS capacitor, which lowers both the folding-node pole and the boosters' unity-gain frequencies. Which of the two sets the ringing has not been traced.
+
+The folding nodes carry the most wiring of the cell's signal nets. The pex netlist of ``signoff sim signoff/thetra.toml ota_noise --corner tt_27`` gives ``xa`` 180.9 fF and ``xb`` 183.2 fF, summed over every other net, of which 70 fF and 73 fF go to ``vss`` and 39.5 fF each to the sinks' middle nodes. A first layout, which put the ``vss`` track of every sink row beside ``xb`` alone, gave 152 fF and 170 fF. The sinks' tracks now lie in the order ``sa``, ``xa``, ``vss``, ``xb``, ``sb``, so both nodes see alike neighbours.
+
+A hand estimate from the drawn lengths and the unit capacitances of Magic's sky130A extraction rules comes out 18 to 44 % under the pex figure, close enough to catch a factor of two. Each folding node has 510 um of metal2 tracks in the sinks, a metal3 strap of 35 um, a metal3 trunk of 88 um and 100 um of metal4 risers, as ``layout/ota.tcl`` draws them. A metal2 track 0.32 um wide between two neighbours 0.28 um away has 5.6 aF/um of area capacitance and 2 x 53.6 aF/um of side wall, and at most 2 x 37.8 aF/um of fringe, so the tracks give 58 fF to 96 fF. The strap, trunk and risers add 18 fF at 76 to 87 aF/um, the pair's drain tracks about 130 um of metal2 or 15 fF to 24 fF, and the risers and strips in the sinks some 11 fF, which is 102 fF to 149 fF in all against 181 fF. The estimate leaves out the trunk's side walls in its channel and the crossings of other nets' wires over and under the tracks.
+
 
 The hand analysis gives 112 to 117 dB of gain, 16.7 to 26.9 nV/√Hz, 1.74 to 2.49 MHz of β·GBW, 0.94 to 1.16 us of settling, 89 degrees of phase margin and 30.8 to 31.1 uA over the corners. Its noise lies within 0.5 % of the bench at every corner, its supply 0.7 to 2.4 % above it and its settling 3 to 4 % above it. Its gain lies 7 to 11 dB under the bench. The cause of that difference has not been traced; gm·Rout from the simulated operating point, the second route below, comes within 6 dB of the bench.
 
@@ -453,6 +625,6 @@ The cell draws 30.3 to 31.0 uA with its reference, against about 20 uA in the sp
 
 The chains on ``cmc`` are 2 of the 13 chains of each sink, so the common-mode loop's gm is about 15 % of that of a sink driven whole. At the operating point they carry 14.7 to 15.0 % of the sink current over the corners, against their equal share of 15.4 %. The chains on ``ibias`` follow the tail's current through the mirrors from the same 1 uA, so the common-mode loop needs to correct only the mismatch and the drain-voltage differences between the mirrors.
 
-The plan's fault that cuts the tail width by four is meant to fail the gain row. With ``XTAIL`` at w = 1.25 um on a copy of the schematic, the tail carries about a quarter of its current while the chains on ``ibias`` keep theirs, so the chains on ``cmc`` cannot balance the sinks and the output common mode sits 0.46 V below ``vcm`` at tt_27. ``signoff sim signoff/thetra.toml ota_gain --schematic`` on that copy printed no figure at any of the 15 corners, so the row is expected to fail under the fault once the layout exists and the fault can be entered. ``ota_settle`` read 1.32 us at ss_125 on the same copy.
+The specification's fault that cuts the tail width by four is the ``[[fault]]`` entry ``ota_tail_gain``. ``tests/faults/ota_tail.patch`` sets ``XTAIL`` to w = 1.25 um in ``design/ota_sizes.txt`` and in the schematic, ``make layout`` rebuilds the cell with tail rows of that width, and ``signoff`` runs the gain row on the extracted copy. The tail then carries about a quarter of its current while the chains on ``ibias`` keep theirs, so the chains on ``cmc`` cannot balance the sinks. At the first level of every corner the output common mode sits 0.44 V to 0.74 V off ``vcm``, the bench prints no figure and the row fails, so the fault is caught in ``signoff run signoff/thetra.toml``. The entry for the settling row comes with the core's settle bench. ``ota_settle`` read 1.32 us at ss_125 on a copy of the schematic with the same fault.
 
-The short form of ``ota_gain`` takes about 14 s a corner on this machine against the plan's 10 s, because each of its 17 levels solves the operating point three times with gmin stepping.
+With the seeded operating points of the benches, ``signoff run`` took on average 50 s for a corner of ``ota_gain``, 17 s for a corner of ``ota_noise`` and 8 s for a sample of ``ota_offset`` on the extracted cell, 22 CPU-minutes for the four rows on this machine's eight cores. The fault check repeats the rows on a clean copy and runs the gain row under the fault, which stops at its first level.

@@ -114,13 +114,19 @@ proc thetra::diffpair {device w l fingers} {
     # ports
     # Gate straps sit on opposite sides, each beside a rail strap, so both
     # gates couple alike to the rail.
-    set outside [expr {$r2 + 3.0}]
+    # Drains and source leave on both sides, so a block can wire each drain
+    # from its own side. The source pins stand 1.2 um in from the drain pins,
+    # so that wires rising from them do not share a column.
+    set outside [expr {$r2 + 4.2}]
+    set inside [expr {$r1 - 4.2}]
     foreach net {da2 db2} {
         track $sd($net) 0.05 [expr {$right - 0.05}]
     }
     foreach net {da db s} {
-        track $sd($net) 0.05 $outside
-        pin $net m2 [expr {$outside - 0.6}] [expr {$sd($net) - 0.16}] $outside [expr {$sd($net) + 0.16}]
+        set in [expr {$net eq "s" ? 1.2 : 0}]
+        track $sd($net) $inside $outside
+        pin $net m2 [expr {$outside - 0.6 - $in}] [expr {$sd($net) - 0.16}] [expr {$outside - $in}] [expr {$sd($net) + 0.16}]
+        pin $net m2 [expr {$inside + $in}] [expr {$sd($net) - 0.16}] [expr {$inside + 0.6 + $in}] [expr {$sd($net) + 0.16}]
     }
     if {$ringnet eq "s"} {
         via 1 $rightring $sd(s)
@@ -144,5 +150,5 @@ proc thetra::diffpair {device w l fingers} {
     foreach {net x} [list ga [expr {$r1 - 0.8}] gb [expr {$r2 + 0.8}] $rail [expr {$r1 - 1.6}]] {
         pin $net m3 [expr {$x - 0.165}] [expr {$top / 2.0 - 0.3}] [expr {$x + 0.165}] [expr {$top / 2.0 + 0.3}]
     }
-    return [list [expr {$r1 - 2.0}] $b1 $outside $b2]
+    return [list $inside $b1 $outside $b2]
 }

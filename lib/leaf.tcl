@@ -1,6 +1,8 @@
 namespace eval thetra {
     variable grid 0.005
     variable units 0
+    variable pins {}
+    variable tappitch 12.0
 }
 
 proc thetra::rule {key} {
@@ -28,7 +30,9 @@ proc thetra::rect {layer x1 y1 x2 y2} {
 }
 
 proc thetra::pin {name layer x1 y1 x2 y2} {
+    variable pins
     rect $layer $x1 $y1 $x2 $y2
+    lappend pins [list $name $layer $x1 $y1 $x2 $y2]
     label $name FreeSans 0.2um 0 0 0 c $layer
     port make
     switch -- $name {
@@ -37,6 +41,12 @@ proc thetra::pin {name layer x1 y1 x2 y2} {
         default {port use signal}
     }
     port class inout
+}
+
+# a net's name on a shape, with no port
+proc thetra::name {net layer x1 y1 x2 y2} {
+    rect $layer $x1 $y1 $x2 $y2
+    label $net FreeSans 0.2um 0 0 0 c $layer
 }
 
 # device layers
@@ -198,18 +208,37 @@ proc thetra::sdcontact {device x y w} {
 }
 
 # tap strip with its contacts, li and m1
+# Contacts stand one cut at a time at the tap pitch, not in a full row. Each
+# cut is a node in resistance extraction, and a full row of cuts along every
+# ring made the extracted OTA a 60,000-resistor netlist.
 proc thetra::tap {type x1 y1 x2 y2 {along 0}} {
+    variable tappitch
     set layers [layers $type]
     rect [dict get $layers diff] $x1 $y1 $x2 $y2
     set margin [rule licon.tap]
+    set cut [rule licon.width]
     set c1 [expr {$x1 + $margin}]; set d1 [expr {$y1 + $margin}]
     set c2 [expr {$x2 - $margin}]; set d2 [expr {$y2 - $margin}]
     set vertical [expr {$y2 - $y1 >= $x2 - $x1}]
     if {$vertical} {
-        stack $type m1 $c1 [expr {$d1 + $along}] $c2 [expr {$d2 - $along}] 1
+        lassign [list $c1 [expr {$d1 + $along}] $c2 [expr {$d2 - $along}]] a1 b1 a2 b2
+        set from $b1; set to $b2
     } else {
-        stack $type m1 [expr {$c1 + $along}] $d1 [expr {$c2 - $along}] $d2 0
+        lassign [list [expr {$c1 + $along}] $d1 [expr {$c2 - $along}] $d2] a1 b1 a2 b2
+        set from $a1; set to $a2
     }
+    set count [expr {max(1, int(($to - $from - $cut) / $tappitch + 1e-9) + 1)}]
+    set step [expr {$count > 1 ? ($to - $from - $cut) / ($count - 1) : 0}]
+    for {set index 0} {$index < $count} {incr index} {
+        set at [ongrid [expr {$from + $index * $step}]]
+        if {$vertical} {
+            stack $type m1 $a1 $at $a2 [expr {$at + $cut}] 1
+        } else {
+            stack $type m1 $at $b1 [expr {$at + $cut}] $b2 0
+        }
+    }
+    rect li {*}[grow $a1 $b1 $a2 $b2 [rule li.contact] 0 $vertical]
+    rect m1 {*}[grow $a1 $b1 $a2 $b2 [rule m1.mconend] [rule m1.mcon] $vertical]
 
     # li and metal1 run on over the inset ends to join the strips beyond
     if {$along > 0} {

@@ -29,3 +29,85 @@ proc thetra::strap {x y1 y2 taps} {
         via 2 $x $y 0
     }
 }
+
+namespace eval thetra {
+    variable risers {}
+    variable trunks {}
+    variable blocks {}
+}
+
+# a net's pins joined by metal4 risers to one metal3 trunk at height y
+# A pin is a net, a layer and a box, as thetra::place returns them; metal2
+# pins take a via2 first. Risers of two nets that would touch and trunks that
+# would touch another net's trunk or run through a placed block are refused.
+proc thetra::wire {net y pins} {
+    variable risers
+    variable trunks
+    variable blocks
+    set wide [expr {max([rule m4.width], [rule via3.width] + 2 * [rule m4.via3])}]
+    set reach [expr {[rule via3.width] / 2.0 + [rule m4.via3]}]
+    set trunkwidth [expr {max([rule m3.width], [rule via3.width] + 2 * [rule m3.via3end])}]
+    set xs {}
+    foreach pin $pins {
+        lassign $pin name layer x1 y1 x2 y2
+        set x [ongrid [expr {($x1 + $x2) / 2.0}]]
+        set at [ongrid [expr {($y1 + $y2) / 2.0}]]
+        switch -- $layer {
+            m2 {
+                via 2 $x $at
+                set long [ongrid [expr {[rule m3.area] / $trunkwidth / 2.0 + 0.01}]]
+                rect m3 [expr {$x - $trunkwidth / 2.0}] [expr {$at - $long}] [expr {$x + $trunkwidth / 2.0}] [expr {$at + $long}]
+            }
+            m3 {}
+            default {error "pin $name of $net is on $layer, not metal2 or metal3"}
+        }
+        lappend xs $x
+        if {abs($at - $y) < 1e-6} continue
+        via 3 $x $at
+        set low [expr {min($at, $y) - $reach}]
+        set high [expr {max($at, $y) + $reach}]
+        set landed 0
+        foreach other $risers {
+            lassign $other owner ox olow ohigh
+            if {abs($ox - $x) >= $wide + [rule m4.space] - 1e-6 || $low >= $ohigh + [rule m4.space] || $olow >= $high + [rule m4.space]} continue
+            if {$owner ne $net} {
+                error [format "riser of %s at %g um from %g to %g um meets the riser of %s from %g to %g um" $net $x $low $high $owner $olow $ohigh]
+            }
+
+            # A riser of the same net beside this one takes it onto the trunk
+            # through a metal4 bridge, since two vias there would stand too close.
+            if {$y >= $olow && $y <= $ohigh} {
+                rect m4 [expr {min($x, $ox) - $wide / 2.0}] [expr {$y - $reach}] [expr {max($x, $ox) + $wide / 2.0}] [expr {$y + $reach}]
+                set landed 1
+            }
+        }
+        if {!$landed} {
+            via 3 $x $y
+        }
+        lappend risers [list $net $x $low $high]
+        rect m4 [expr {$x - $wide / 2.0}] $low [expr {$x + $wide / 2.0}] $high
+    }
+    set xs [lsort -real $xs]
+    set left [expr {[lindex $xs 0] - 0.3}]
+    set right [expr {[lindex $xs end] + 0.3}]
+    set short [expr {[rule m3.area] / $trunkwidth - ($right - $left)}]
+    if {$short > 0} {
+        set left [expr {$left - [ongrid [expr {$short / 2.0 + 0.01}]]}]
+        set right [expr {$right + [ongrid [expr {$short / 2.0 + 0.01}]]}]
+    }
+    foreach other $trunks {
+        lassign $other owner oy oleft oright
+        if {$owner ne $net && abs($oy - $y) < $trunkwidth + [rule m3.space] - 1e-6 && $left < $oright + [rule m3.space] && $oleft < $right + [rule m3.space]} {
+            error "trunk of $net at $y um meets the trunk of $owner"
+        }
+    }
+    foreach block $blocks {
+        lassign $block name b1 c1 b2 c2
+        if {$c1 < $y + $trunkwidth && $y - $trunkwidth < $c2 && $left < $b2 && $b1 < $right} {
+            error "trunk of $net at $y um runs through $name"
+        }
+    }
+    lappend trunks [list $net $y $left $right]
+    rect m3 $left [expr {$y - $trunkwidth / 2.0}] $right [expr {$y + $trunkwidth / 2.0}]
+    return [list $left $right]
+}

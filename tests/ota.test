@@ -122,6 +122,7 @@ namespace eval otasizing {
             if {[regexp {^\.subckt (\S+)} $line -> cell]} continue
             if {![regexp {^(X\S+) .* sky130_fd_pr__(nfet|pfet)_01v8 w=(\S+) l=(\S+) nf=1 m=(\d+) mult=(\d+)$} \
                     $line -> name type w l m mult]} continue
+            if {[string match XDUM* $name]} continue
             if {$mult != $m} {
                 lappend unmatched $name
             }

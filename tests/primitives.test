@@ -97,5 +97,78 @@ namespace eval primitives {
         list $code [regexp -inline {RING \d+} $output] [regexp -inline {DEEPWELL \d+} $output] \
             [regexp -inline {ERROR[^\n]*} $output]
     } -result {0 {{RING 0}} {{DEEPWELL 0}} {}}
+    case chain-join {chains join on their shared strips, the second turned} -body {
+        set a {vss g 20 x g 4 d}
+        thetra::chain $a [thetra::flip $a]
+    } -result {vss g 20 x g 4 d g 4 x g 20 vss}
+
+    case chain-flip-one {a chain of one finger turns end for end} -body {
+        thetra::flip {vdd g 4 s}
+    } -result {s g 4 vdd}
+
+    case chain-clash {a chain that does not begin on the last strip is refused} -body {
+        thetra::chain {vss g 20 x g 4 d} {vss g 20 y g 4 e}
+    } -returnCodes error -result {a chain that begins on vss cannot follow one that ends on d}
+
+    case chain-garbled {a chain with a gate but no closing strip is refused} -body {
+        thetra::chain {vss g 20 x g 4}
+    } -returnCodes error -result {a chain is strip gate length ... strip, not vss g 20 x g 4}
+
+    case bank-device {a bank of another device is refused} -body {
+        thetra::bank nfet_01v8_lvt {{1 {vss g 1 d}}}
+    } -returnCodes error -result {a bank is nfet_01v8 or pfet_01v8, not nfet_01v8_lvt}
+
+    case bank-option {an unknown bank option is refused} -body {
+        thetra::bank nfet_01v8 {{1 {vss g 1 d}}} -ring vss
+    } -returnCodes error -result {unknown bank option -ring}
+
+    case bank-order {a strap order that names a net the bank lacks is refused} -body {
+        lassign [magic {
+            thetra::build bank {thetra::bank nfet_01v8 {{1 {vss g 1 d}}} -order {x}} .
+        }] code output
+        regexp -inline {ERROR[^\n]*} $output
+    } -result {{ERROR: strap order names x, which the bank does not have}}
+
+    case bank-clean {a bank of two widths with a lone chain at a row end is drawn clean} -body {
+        lassign [magic {
+            thetra::build bank {
+                thetra::bank nfet_01v8 [list \
+                    [list 5 [thetra::chain [thetra::flip {vss g 4 ref}] {vss g 4 a} {a g 4 vss}]] \
+                    [list 1 [thetra::chain {vss c 0.5 b} {b c 0.5 vss}]]] -order {a b}
+            } .
+            puts "BANK [thetra::drccount]"
+        }] code output
+        list $code [regexp -inline {BANK \d+} $output] [regexp -inline {ERROR[^\n]*} $output]
+    } -result {0 {{BANK 0}} {}}
+
+    case wire-risers {risers of two nets in one column are refused} -body {
+        lassign [magic {
+            thetra::build wires {
+                thetra::wire a 10 {{a m3 0 0 0.33 0.6}}
+                thetra::wire b 5 {{b m3 0 20 0.33 20.6}}
+            } .
+        }] code output
+        regexp -inline {ERROR[^\n]*} $output
+    } -result {{ERROR: riser of b at 0.165 um from 4.835 to 20.465 um meets the riser of a from 0.135 to 10.165 um}}
+
+    case wire-through {a trunk that runs through a placed block is refused} -body {
+        lassign [magic {
+            thetra::build wires {
+                set thetra::blocks {{part 0 0 10 10}}
+                thetra::wire a 5 {{a m3 -2 -1 -1.67 -0.4} {a m3 12 -1 12.33 -0.4}}
+            } .
+        }] code output
+        regexp -inline {ERROR[^\n]*} $output
+    } -result {{ERROR: trunk of a at 5 um runs through part}}
+
+    case wire-trunks {trunks of two nets at one height are refused} -body {
+        lassign [magic {
+            thetra::build wires {
+                thetra::wire a 5 {{a m3 0 0 0.33 0.6} {a m3 4 0 4.33 0.6}}
+                thetra::wire b 5.3 {{b m3 2 10 2.33 10.6} {b m3 8 10 8.33 10.6}}
+            } .
+        }] code output
+        regexp -inline {ERROR[^\n]*} $output
+    } -result {{ERROR: trunk of b at 5.3 um meets the trunk of a}}
 }
 namespace delete primitives

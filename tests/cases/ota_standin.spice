@@ -42,4 +42,37 @@ eoutp drivep cm dm vss 0.5
 eoutn driven cm dm vss -0.5
 routp drivep outp {rout} noisy=0
 routn driven outn {rout} noisy=0
+
+* inner nets of the cell that the benches seed by name
+rseed_vbp vbp vss 1meg noisy=0
+rseed_vbn vbn vss 1meg noisy=0
+rseed_rn rn vss 1meg noisy=0
+rseed_rp rp vss 1meg noisy=0
+rseed_refn refn vss 1meg noisy=0
+rseed_refp refp vss 1meg noisy=0
+rseed_xa xa vss 1meg noisy=0
+rseed_xb xb vss 1meg noisy=0
+rseed_ya ya vss 1meg noisy=0
+rseed_yb yb vss 1meg noisy=0
+rseed_gna gna vss 1meg noisy=0
+rseed_gnb gnb vss 1meg noisy=0
+rseed_gpa gpa vss 1meg noisy=0
+rseed_gpb gpb vss 1meg noisy=0
+rseed_s s vss 1meg noisy=0
+rseed_xbna_t xbna_t vss 1meg noisy=0
+rseed_xbna_fr xbna_fr vss 1meg noisy=0
+rseed_xbna_fi xbna_fi vss 1meg noisy=0
+rseed_xbna_dr xbna_dr vss 1meg noisy=0
+rseed_xbnb_t xbnb_t vss 1meg noisy=0
+rseed_xbnb_fr xbnb_fr vss 1meg noisy=0
+rseed_xbnb_fi xbnb_fi vss 1meg noisy=0
+rseed_xbnb_dr xbnb_dr vss 1meg noisy=0
+rseed_xbpa_t xbpa_t vss 1meg noisy=0
+rseed_xbpa_fr xbpa_fr vss 1meg noisy=0
+rseed_xbpa_fi xbpa_fi vss 1meg noisy=0
+rseed_xbpa_dr xbpa_dr vss 1meg noisy=0
+rseed_xbpb_t xbpb_t vss 1meg noisy=0
+rseed_xbpb_fr xbpb_fr vss 1meg noisy=0
+rseed_xbpb_fi xbpb_fi vss 1meg noisy=0
+rseed_xbpb_dr xbpb_dr vss 1meg noisy=0
 .ends

@@ -19,1060 +19,919 @@ rect -340 2884 340 2896
 rect -340 2228 -328 2884
 rect 328 2228 340 2884
 rect -340 2216 340 2228
-rect -340 1606 340 1618
-rect -340 950 -328 1606
-rect 328 950 340 1606
-rect -340 938 340 950
-rect -340 328 340 340
-rect -340 -328 -328 328
-rect 328 -328 340 328
-rect -340 -340 340 -328
 rect 938 2884 1618 2896
 rect 938 2228 950 2884
 rect 1606 2228 1618 2884
 rect 938 2216 1618 2228
-rect 938 1606 1618 1618
-rect 938 950 950 1606
-rect 1606 950 1618 1606
-rect 938 938 1618 950
-rect 938 328 1618 340
-rect 938 -328 950 328
-rect 1606 -328 1618 328
-rect 938 -340 1618 -328
 rect 2216 2884 2896 2896
 rect 2216 2228 2228 2884
 rect 2884 2228 2896 2884
 rect 2216 2216 2896 2228
+rect -340 1606 340 1618
+rect -340 950 -328 1606
+rect 328 950 340 1606
+rect -340 938 340 950
+rect 938 1606 1618 1618
+rect 938 950 950 1606
+rect 1606 950 1618 1606
+rect 938 938 1618 950
 rect 2216 1606 2896 1618
 rect 2216 950 2228 1606
 rect 2884 950 2896 1606
 rect 2216 938 2896 950
+rect -340 328 340 340
+rect -340 -328 -328 328
+rect 328 -328 340 328
+rect -340 -340 340 -328
+rect 938 328 1618 340
+rect 938 -328 950 328
+rect 1606 -328 1618 328
+rect 938 -340 1618 -328
 rect 2216 328 2896 340
 rect 2216 -328 2228 328
 rect 2884 -328 2896 328
 rect 2216 -340 2896 -328
 << pdiffc >>
 rect -328 2228 328 2884
-rect -328 950 328 1606
-rect -328 -328 328 328
 rect 950 2228 1606 2884
-rect 950 950 1606 1606
-rect 950 -328 1606 328
 rect 2228 2228 2884 2884
+rect -328 950 328 1606
+rect 950 950 1606 1606
 rect 2228 950 2884 1606
+rect -328 -328 328 328
+rect 950 -328 1606 328
 rect 2228 -328 2884 328
 << psubdiff >>
 rect -680 3212 3236 3236
 rect -680 3178 -656 3212
+rect -622 3178 3178 3212
 rect 3212 3178 3236 3212
 rect -680 3154 3236 3178
 rect -680 3140 -598 3154
-rect -680 -584 -656 3140
-rect -622 1958 -598 3140
+rect -680 3106 -656 3140
+rect -622 3106 -598 3140
+rect -680 1958 -598 3106
 rect 598 3140 680 3154
-rect 598 1958 622 3140
-rect -622 1934 622 1958
-rect -622 1900 -584 1934
-rect 584 1900 622 1934
-rect -622 1876 622 1900
-rect -622 680 -598 1876
-rect 598 680 622 1876
-rect -622 656 622 680
-rect -622 622 -584 656
-rect 584 622 622 656
-rect -622 598 622 622
-rect -622 -584 -598 598
-rect -680 -598 -598 -584
-rect 598 -584 622 598
-rect 656 1958 680 3140
+rect 598 3106 622 3140
+rect 656 3106 680 3140
+rect 598 1958 680 3106
 rect 1876 3140 1958 3154
-rect 1876 1958 1900 3140
-rect 656 1934 1248 1958
-rect 656 1900 694 1934
-rect 656 1876 1248 1900
-rect 1308 1934 1900 1958
-rect 1862 1900 1900 1934
-rect 1308 1876 1900 1900
-rect 656 680 680 1876
-rect 1876 680 1900 1876
-rect 656 656 1900 680
-rect 656 622 694 656
-rect 1862 622 1900 656
-rect 656 598 1900 622
-rect 656 -584 680 598
-rect 598 -598 680 -584
-rect 1876 -584 1900 598
-rect 1934 1958 1958 3140
+rect 1876 3106 1900 3140
+rect 1934 3106 1958 3140
+rect 1876 1958 1958 3106
 rect 3154 3140 3236 3154
-rect 3154 1958 3178 3140
-rect 1934 1934 3178 1958
-rect 1934 1900 1972 1934
-rect 3140 1900 3178 1934
-rect 1934 1876 3178 1900
-rect 1934 680 1958 1876
-rect 3154 680 3178 1876
-rect 1934 656 3178 680
-rect 1934 622 1972 656
-rect 3140 622 3178 656
-rect 1934 598 3178 622
-rect 1934 -584 1958 598
+rect 3154 3106 3178 3140
+rect 3212 3106 3236 3140
+rect 3154 1958 3236 3106
+rect -680 1934 1248 1958
+rect -680 1900 -584 1934
+rect -550 1900 694 1934
+rect 728 1900 1248 1934
+rect -680 1876 1248 1900
+rect 1308 1934 3236 1958
+rect 1308 1900 1972 1934
+rect 2006 1900 3236 1934
+rect 1308 1876 3236 1900
+rect -680 680 -598 1876
+rect 598 680 680 1876
+rect 1876 680 1958 1876
+rect 3154 680 3236 1876
+rect -680 656 3236 680
+rect -680 622 -584 656
+rect -550 622 694 656
+rect 728 622 1972 656
+rect 2006 622 3236 656
+rect -680 598 3236 622
+rect -680 -550 -598 598
+rect -680 -584 -656 -550
+rect -622 -584 -598 -550
+rect -680 -598 -598 -584
+rect 598 -550 680 598
+rect 598 -584 622 -550
+rect 656 -584 680 -550
+rect 598 -598 680 -584
+rect 1876 -550 1958 598
+rect 1876 -584 1900 -550
+rect 1934 -584 1958 -550
 rect 1876 -598 1958 -584
-rect 3154 -584 3178 598
-rect 3212 -584 3236 3140
+rect 3154 -550 3236 598
+rect 3154 -584 3178 -550
+rect 3212 -584 3236 -550
 rect 3154 -598 3236 -584
 rect -680 -622 3236 -598
 rect -680 -656 -656 -622
+rect -622 -656 3178 -622
 rect 3212 -656 3236 -622
 rect -680 -680 3236 -656
 << nsubdiff >>
 rect -476 3008 476 3032
 rect -476 2974 -452 3008
-rect 452 2974 476 3008
+rect -418 2974 476 3008
 rect -476 2950 476 2974
-rect -476 2936 -394 2950
-rect -476 2176 -452 2936
-rect -418 2176 -394 2936
-rect 394 2936 476 2950
+rect -476 2210 -394 2950
+rect -476 2176 -452 2210
+rect -418 2176 -394 2210
 rect -476 2162 -394 2176
-rect 394 2176 418 2936
-rect 452 2176 476 2936
+rect 394 2210 476 2950
+rect 394 2176 418 2210
+rect 452 2176 476 2210
 rect 394 2162 476 2176
 rect -476 2138 476 2162
 rect -476 2104 -452 2138
-rect 452 2104 476 2138
+rect -418 2104 476 2138
 rect -476 2080 476 2104
-rect -476 1730 476 1754
-rect -476 1696 -452 1730
-rect 452 1696 476 1730
-rect -476 1672 476 1696
-rect -476 1658 -394 1672
-rect -476 898 -452 1658
-rect -418 898 -394 1658
-rect 394 1658 476 1672
-rect -476 884 -394 898
-rect 394 898 418 1658
-rect 452 898 476 1658
-rect 394 884 476 898
-rect -476 860 476 884
-rect -476 826 -452 860
-rect 452 826 476 860
-rect -476 802 476 826
-rect -476 452 476 476
-rect -476 418 -452 452
-rect 452 418 476 452
-rect -476 394 476 418
-rect -476 380 -394 394
-rect -476 -380 -452 380
-rect -418 -380 -394 380
-rect 394 380 476 394
-rect -476 -394 -394 -380
-rect 394 -380 418 380
-rect 452 -380 476 380
-rect 394 -394 476 -380
-rect -476 -418 476 -394
-rect -476 -452 -452 -418
-rect 452 -452 476 -418
-rect -476 -476 476 -452
 rect 802 3008 1754 3032
 rect 802 2974 826 3008
-rect 1730 2974 1754 3008
+rect 860 2974 1754 3008
 rect 802 2950 1754 2974
-rect 802 2936 884 2950
-rect 802 2176 826 2936
-rect 860 2176 884 2936
-rect 1672 2936 1754 2950
+rect 802 2210 884 2950
+rect 802 2176 826 2210
+rect 860 2176 884 2210
 rect 802 2162 884 2176
-rect 1672 2176 1696 2936
-rect 1730 2176 1754 2936
+rect 1672 2210 1754 2950
+rect 1672 2176 1696 2210
+rect 1730 2176 1754 2210
 rect 1672 2162 1754 2176
 rect 802 2138 1754 2162
 rect 802 2104 826 2138
-rect 1730 2104 1754 2138
+rect 860 2104 1754 2138
 rect 802 2080 1754 2104
-rect 802 1730 1754 1754
-rect 802 1696 826 1730
-rect 1730 1696 1754 1730
-rect 802 1672 1754 1696
-rect 802 1658 884 1672
-rect 802 898 826 1658
-rect 860 898 884 1658
-rect 1672 1658 1754 1672
-rect 802 884 884 898
-rect 1672 898 1696 1658
-rect 1730 898 1754 1658
-rect 1672 884 1754 898
-rect 802 860 1754 884
-rect 802 826 826 860
-rect 1730 826 1754 860
-rect 802 802 1754 826
-rect 802 452 1754 476
-rect 802 418 826 452
-rect 1730 418 1754 452
-rect 802 394 1754 418
-rect 802 380 884 394
-rect 802 -380 826 380
-rect 860 -380 884 380
-rect 1672 380 1754 394
-rect 802 -394 884 -380
-rect 1672 -380 1696 380
-rect 1730 -380 1754 380
-rect 1672 -394 1754 -380
-rect 802 -418 1754 -394
-rect 802 -452 826 -418
-rect 1730 -452 1754 -418
-rect 802 -476 1754 -452
 rect 2080 3008 3032 3032
 rect 2080 2974 2104 3008
-rect 3008 2974 3032 3008
+rect 2138 2974 3032 3008
 rect 2080 2950 3032 2974
-rect 2080 2936 2162 2950
-rect 2080 2176 2104 2936
-rect 2138 2176 2162 2936
-rect 2950 2936 3032 2950
+rect 2080 2210 2162 2950
+rect 2080 2176 2104 2210
+rect 2138 2176 2162 2210
 rect 2080 2162 2162 2176
-rect 2950 2176 2974 2936
-rect 3008 2176 3032 2936
+rect 2950 2210 3032 2950
+rect 2950 2176 2974 2210
+rect 3008 2176 3032 2210
 rect 2950 2162 3032 2176
 rect 2080 2138 3032 2162
 rect 2080 2104 2104 2138
-rect 3008 2104 3032 2138
+rect 2138 2104 3032 2138
 rect 2080 2080 3032 2104
+rect -476 1730 476 1754
+rect -476 1696 -452 1730
+rect -418 1696 476 1730
+rect -476 1672 476 1696
+rect -476 932 -394 1672
+rect -476 898 -452 932
+rect -418 898 -394 932
+rect -476 884 -394 898
+rect 394 932 476 1672
+rect 394 898 418 932
+rect 452 898 476 932
+rect 394 884 476 898
+rect -476 860 476 884
+rect -476 826 -452 860
+rect -418 826 476 860
+rect -476 802 476 826
+rect 802 1730 1754 1754
+rect 802 1696 826 1730
+rect 860 1696 1754 1730
+rect 802 1672 1754 1696
+rect 802 932 884 1672
+rect 802 898 826 932
+rect 860 898 884 932
+rect 802 884 884 898
+rect 1672 932 1754 1672
+rect 1672 898 1696 932
+rect 1730 898 1754 932
+rect 1672 884 1754 898
+rect 802 860 1754 884
+rect 802 826 826 860
+rect 860 826 1754 860
+rect 802 802 1754 826
 rect 2080 1730 3032 1754
 rect 2080 1696 2104 1730
-rect 3008 1696 3032 1730
+rect 2138 1696 3032 1730
 rect 2080 1672 3032 1696
-rect 2080 1658 2162 1672
-rect 2080 898 2104 1658
-rect 2138 898 2162 1658
-rect 2950 1658 3032 1672
+rect 2080 932 2162 1672
+rect 2080 898 2104 932
+rect 2138 898 2162 932
 rect 2080 884 2162 898
-rect 2950 898 2974 1658
-rect 3008 898 3032 1658
+rect 2950 932 3032 1672
+rect 2950 898 2974 932
+rect 3008 898 3032 932
 rect 2950 884 3032 898
 rect 2080 860 3032 884
 rect 2080 826 2104 860
-rect 3008 826 3032 860
+rect 2138 826 3032 860
 rect 2080 802 3032 826
+rect -476 452 476 476
+rect -476 418 -452 452
+rect -418 418 476 452
+rect -476 394 476 418
+rect -476 -346 -394 394
+rect -476 -380 -452 -346
+rect -418 -380 -394 -346
+rect -476 -394 -394 -380
+rect 394 -346 476 394
+rect 394 -380 418 -346
+rect 452 -380 476 -346
+rect 394 -394 476 -380
+rect -476 -418 476 -394
+rect -476 -452 -452 -418
+rect -418 -452 476 -418
+rect -476 -476 476 -452
+rect 802 452 1754 476
+rect 802 418 826 452
+rect 860 418 1754 452
+rect 802 394 1754 418
+rect 802 -346 884 394
+rect 802 -380 826 -346
+rect 860 -380 884 -346
+rect 802 -394 884 -380
+rect 1672 -346 1754 394
+rect 1672 -380 1696 -346
+rect 1730 -380 1754 -346
+rect 1672 -394 1754 -380
+rect 802 -418 1754 -394
+rect 802 -452 826 -418
+rect 860 -452 1754 -418
+rect 802 -476 1754 -452
 rect 2080 452 3032 476
 rect 2080 418 2104 452
-rect 3008 418 3032 452
+rect 2138 418 3032 452
 rect 2080 394 3032 418
-rect 2080 380 2162 394
-rect 2080 -380 2104 380
-rect 2138 -380 2162 380
-rect 2950 380 3032 394
+rect 2080 -346 2162 394
+rect 2080 -380 2104 -346
+rect 2138 -380 2162 -346
 rect 2080 -394 2162 -380
-rect 2950 -380 2974 380
-rect 3008 -380 3032 380
+rect 2950 -346 3032 394
+rect 2950 -380 2974 -346
+rect 3008 -380 3032 -346
 rect 2950 -394 3032 -380
 rect 2080 -418 3032 -394
 rect 2080 -452 2104 -418
-rect 3008 -452 3032 -418
+rect 2138 -452 3032 -418
 rect 2080 -476 3032 -452
 << psubdiffcont >>
-rect -656 3178 3212 3212
-rect -656 -584 -622 3140
-rect -584 1900 584 1934
-rect -584 622 584 656
-rect 622 -584 656 3140
-rect 694 1900 1248 1934
-rect 1308 1900 1862 1934
-rect 694 622 1862 656
-rect 1900 -584 1934 3140
-rect 1972 1900 3140 1934
-rect 1972 622 3140 656
-rect 3178 -584 3212 3140
-rect -656 -656 3212 -622
+rect -656 3178 -622 3212
+rect 3178 3178 3212 3212
+rect -656 3106 -622 3140
+rect 622 3106 656 3140
+rect 1900 3106 1934 3140
+rect 3178 3106 3212 3140
+rect -584 1900 -550 1934
+rect 694 1900 728 1934
+rect 1972 1900 2006 1934
+rect -584 622 -550 656
+rect 694 622 728 656
+rect 1972 622 2006 656
+rect -656 -584 -622 -550
+rect 622 -584 656 -550
+rect 1900 -584 1934 -550
+rect 3178 -584 3212 -550
+rect -656 -656 -622 -622
+rect 3178 -656 3212 -622
 << nsubdiffcont >>
-rect -452 2974 452 3008
-rect -452 2176 -418 2936
-rect 418 2176 452 2936
-rect -452 2104 452 2138
-rect -452 1696 452 1730
-rect -452 898 -418 1658
-rect 418 898 452 1658
-rect -452 826 452 860
-rect -452 418 452 452
-rect -452 -380 -418 380
-rect 418 -380 452 380
-rect -452 -452 452 -418
-rect 826 2974 1730 3008
-rect 826 2176 860 2936
-rect 1696 2176 1730 2936
-rect 826 2104 1730 2138
-rect 826 1696 1730 1730
-rect 826 898 860 1658
-rect 1696 898 1730 1658
-rect 826 826 1730 860
-rect 826 418 1730 452
-rect 826 -380 860 380
-rect 1696 -380 1730 380
-rect 826 -452 1730 -418
-rect 2104 2974 3008 3008
-rect 2104 2176 2138 2936
-rect 2974 2176 3008 2936
-rect 2104 2104 3008 2138
-rect 2104 1696 3008 1730
-rect 2104 898 2138 1658
-rect 2974 898 3008 1658
-rect 2104 826 3008 860
-rect 2104 418 3008 452
-rect 2104 -380 2138 380
-rect 2974 -380 3008 380
-rect 2104 -452 3008 -418
+rect -452 2974 -418 3008
+rect -452 2176 -418 2210
+rect 418 2176 452 2210
+rect -452 2104 -418 2138
+rect 826 2974 860 3008
+rect 826 2176 860 2210
+rect 1696 2176 1730 2210
+rect 826 2104 860 2138
+rect 2104 2974 2138 3008
+rect 2104 2176 2138 2210
+rect 2974 2176 3008 2210
+rect 2104 2104 2138 2138
+rect -452 1696 -418 1730
+rect -452 898 -418 932
+rect 418 898 452 932
+rect -452 826 -418 860
+rect 826 1696 860 1730
+rect 826 898 860 932
+rect 1696 898 1730 932
+rect 826 826 860 860
+rect 2104 1696 2138 1730
+rect 2104 898 2138 932
+rect 2974 898 3008 932
+rect 2104 826 2138 860
+rect -452 418 -418 452
+rect -452 -380 -418 -346
+rect 418 -380 452 -346
+rect -452 -452 -418 -418
+rect 826 418 860 452
+rect 826 -380 860 -346
+rect 1696 -380 1730 -346
+rect 826 -452 860 -418
+rect 2104 418 2138 452
+rect 2104 -380 2138 -346
+rect 2974 -380 3008 -346
+rect 2104 -452 2138 -418
 << locali >>
 rect -672 3212 3228 3228
 rect -672 3178 -656 3212
+rect -622 3178 3178 3212
 rect 3212 3178 3228 3212
 rect -672 3140 -622 3178
-rect -672 -584 -656 3140
+rect -672 3106 -656 3140
+rect -672 1934 -622 3106
 rect 622 3140 656 3178
 rect -468 3008 468 3024
 rect -468 2974 -452 3008
-rect 452 2974 468 3008
-rect -468 2936 -418 2974
-rect -468 2176 -452 2936
-rect 418 2936 468 2974
+rect -418 2974 468 3008
+rect -468 2210 -418 2974
 rect -328 2884 328 2900
 rect -328 2212 328 2228
+rect -468 2176 -452 2210
 rect -468 2138 -418 2176
-rect 452 2176 468 2936
+rect 418 2210 468 2974
+rect 452 2176 468 2210
 rect 418 2138 468 2176
 rect -468 2104 -452 2138
-rect 452 2104 468 2138
+rect -418 2104 468 2138
 rect -468 2088 468 2104
-rect -622 1900 -584 1934
-rect 584 1900 622 1934
-rect -468 1730 468 1746
-rect -468 1696 -452 1730
-rect 452 1696 468 1730
-rect -468 1658 -418 1696
-rect -468 898 -452 1658
-rect 418 1658 468 1696
-rect -328 1606 328 1622
-rect -328 934 328 950
-rect -468 860 -418 898
-rect 452 898 468 1658
-rect 418 860 468 898
-rect -468 826 -452 860
-rect 452 826 468 860
-rect -468 810 468 826
-rect -622 622 -584 656
-rect 584 622 622 656
-rect -468 452 468 468
-rect -468 418 -452 452
-rect 452 418 468 452
-rect -468 380 -418 418
-rect -468 -380 -452 380
-rect 418 380 468 418
-rect -328 328 328 344
-rect -328 -344 328 -328
-rect -468 -418 -418 -380
-rect 452 -380 468 380
-rect 418 -418 468 -380
-rect -468 -452 -452 -418
-rect 452 -452 468 -418
-rect -468 -468 468 -452
-rect -672 -622 -622 -584
+rect 622 1934 656 3106
 rect 1900 3140 1934 3178
 rect 810 3008 1746 3024
 rect 810 2974 826 3008
-rect 1730 2974 1746 3008
-rect 810 2936 860 2974
-rect 810 2176 826 2936
-rect 1696 2936 1746 2974
+rect 860 2974 1746 3008
+rect 810 2210 860 2974
 rect 950 2884 1606 2900
 rect 950 2212 1606 2228
+rect 810 2176 826 2210
 rect 810 2138 860 2176
-rect 1730 2176 1746 2936
+rect 1696 2210 1746 2974
+rect 1730 2176 1746 2210
 rect 1696 2138 1746 2176
 rect 810 2104 826 2138
-rect 1730 2104 1746 2138
+rect 860 2104 1746 2138
 rect 810 2088 1746 2104
-rect 656 1900 694 1934
-rect 1862 1900 1900 1934
-rect 810 1730 1746 1746
-rect 810 1696 826 1730
-rect 1730 1696 1746 1730
-rect 810 1658 860 1696
-rect 810 898 826 1658
-rect 1696 1658 1746 1696
-rect 950 1606 1606 1622
-rect 950 934 1606 950
-rect 810 860 860 898
-rect 1730 898 1746 1658
-rect 1696 860 1746 898
-rect 810 826 826 860
-rect 1730 826 1746 860
-rect 810 810 1746 826
-rect 656 622 694 656
-rect 1862 622 1900 656
-rect 810 452 1746 468
-rect 810 418 826 452
-rect 1730 418 1746 452
-rect 810 380 860 418
-rect 810 -380 826 380
-rect 1696 380 1746 418
-rect 950 328 1606 344
-rect 950 -344 1606 -328
-rect 810 -418 860 -380
-rect 1730 -380 1746 380
-rect 1696 -418 1746 -380
-rect 810 -452 826 -418
-rect 1730 -452 1746 -418
-rect 810 -468 1746 -452
-rect 622 -622 656 -584
+rect 1900 1934 1934 3106
 rect 3178 3140 3228 3178
+rect 3212 3106 3228 3140
 rect 2088 3008 3024 3024
 rect 2088 2974 2104 3008
-rect 3008 2974 3024 3008
-rect 2088 2936 2138 2974
-rect 2088 2176 2104 2936
-rect 2974 2936 3024 2974
+rect 2138 2974 3024 3008
+rect 2088 2210 2138 2974
 rect 2228 2884 2884 2900
 rect 2228 2212 2884 2228
+rect 2088 2176 2104 2210
 rect 2088 2138 2138 2176
-rect 3008 2176 3024 2936
+rect 2974 2210 3024 2974
+rect 3008 2176 3024 2210
 rect 2974 2138 3024 2176
 rect 2088 2104 2104 2138
-rect 3008 2104 3024 2138
+rect 2138 2104 3024 2138
 rect 2088 2088 3024 2104
-rect 1934 1900 1972 1934
-rect 3140 1900 3178 1934
+rect 3178 1934 3228 3106
+rect -672 1900 -584 1934
+rect -550 1900 694 1934
+rect 728 1900 1248 1934
+rect 1308 1900 1972 1934
+rect 2006 1900 3228 1934
+rect -672 656 -622 1900
+rect -468 1730 468 1746
+rect -468 1696 -452 1730
+rect -418 1696 468 1730
+rect -468 932 -418 1696
+rect -328 1606 328 1622
+rect -328 934 328 950
+rect -468 898 -452 932
+rect -468 860 -418 898
+rect 418 932 468 1696
+rect 452 898 468 932
+rect 418 860 468 898
+rect -468 826 -452 860
+rect -418 826 468 860
+rect -468 810 468 826
+rect 622 656 656 1900
+rect 810 1730 1746 1746
+rect 810 1696 826 1730
+rect 860 1696 1746 1730
+rect 810 932 860 1696
+rect 950 1606 1606 1622
+rect 950 934 1606 950
+rect 810 898 826 932
+rect 810 860 860 898
+rect 1696 932 1746 1696
+rect 1730 898 1746 932
+rect 1696 860 1746 898
+rect 810 826 826 860
+rect 860 826 1746 860
+rect 810 810 1746 826
+rect 1900 656 1934 1900
 rect 2088 1730 3024 1746
 rect 2088 1696 2104 1730
-rect 3008 1696 3024 1730
-rect 2088 1658 2138 1696
-rect 2088 898 2104 1658
-rect 2974 1658 3024 1696
+rect 2138 1696 3024 1730
+rect 2088 932 2138 1696
 rect 2228 1606 2884 1622
 rect 2228 934 2884 950
+rect 2088 898 2104 932
 rect 2088 860 2138 898
-rect 3008 898 3024 1658
+rect 2974 932 3024 1696
+rect 3008 898 3024 932
 rect 2974 860 3024 898
 rect 2088 826 2104 860
-rect 3008 826 3024 860
+rect 2138 826 3024 860
 rect 2088 810 3024 826
-rect 1934 622 1972 656
-rect 3140 622 3178 656
+rect 3178 656 3228 1900
+rect -672 622 -584 656
+rect -550 622 694 656
+rect 728 622 1972 656
+rect 2006 622 3228 656
+rect -672 -550 -622 622
+rect -468 452 468 468
+rect -468 418 -452 452
+rect -418 418 468 452
+rect -468 -346 -418 418
+rect -328 328 328 344
+rect -328 -344 328 -328
+rect -468 -380 -452 -346
+rect -468 -418 -418 -380
+rect 418 -346 468 418
+rect 452 -380 468 -346
+rect 418 -418 468 -380
+rect -468 -452 -452 -418
+rect -418 -452 468 -418
+rect -468 -468 468 -452
+rect -672 -584 -656 -550
+rect -672 -622 -622 -584
+rect 622 -550 656 622
+rect 810 452 1746 468
+rect 810 418 826 452
+rect 860 418 1746 452
+rect 810 -346 860 418
+rect 950 328 1606 344
+rect 950 -344 1606 -328
+rect 810 -380 826 -346
+rect 810 -418 860 -380
+rect 1696 -346 1746 418
+rect 1730 -380 1746 -346
+rect 1696 -418 1746 -380
+rect 810 -452 826 -418
+rect 860 -452 1746 -418
+rect 810 -468 1746 -452
+rect 622 -622 656 -584
+rect 1900 -550 1934 622
 rect 2088 452 3024 468
 rect 2088 418 2104 452
-rect 3008 418 3024 452
-rect 2088 380 2138 418
-rect 2088 -380 2104 380
-rect 2974 380 3024 418
+rect 2138 418 3024 452
+rect 2088 -346 2138 418
 rect 2228 328 2884 344
 rect 2228 -344 2884 -328
+rect 2088 -380 2104 -346
 rect 2088 -418 2138 -380
-rect 3008 -380 3024 380
+rect 2974 -346 3024 418
+rect 3008 -380 3024 -346
 rect 2974 -418 3024 -380
 rect 2088 -452 2104 -418
-rect 3008 -452 3024 -418
+rect 2138 -452 3024 -418
 rect 2088 -468 3024 -452
 rect 1900 -622 1934 -584
-rect 3212 -584 3228 3140
+rect 3178 -550 3228 622
+rect 3212 -584 3228 -550
 rect 3178 -622 3228 -584
 rect -672 -656 -656 -622
+rect -622 -656 3178 -622
 rect 3212 -656 3228 -622
 rect -672 -672 3228 -656
 << viali >>
-rect -656 3178 3212 3212
-rect -656 -584 -622 3140
-rect -452 2974 452 3008
-rect -452 2176 -418 2936
+rect -656 3178 -622 3212
+rect 3178 3178 3212 3212
+rect -656 3106 -622 3140
+rect 622 3106 656 3140
+rect -452 2974 -418 3008
 rect -328 2228 328 2884
-rect 418 2176 452 2936
-rect -452 2104 452 2138
-rect -584 1900 584 1934
-rect -452 1696 452 1730
-rect -452 898 -418 1658
-rect -328 950 328 1606
-rect 418 898 452 1658
-rect -452 826 452 860
-rect -584 622 584 656
-rect -452 418 452 452
-rect -452 -380 -418 380
-rect -328 -328 328 328
-rect 418 -380 452 380
-rect -452 -452 452 -418
-rect 622 -584 656 3140
-rect 826 2974 1730 3008
-rect 826 2176 860 2936
+rect -452 2176 -418 2210
+rect 418 2176 452 2210
+rect -452 2104 -418 2138
+rect 1900 3106 1934 3140
+rect 826 2974 860 3008
 rect 950 2228 1606 2884
-rect 1696 2176 1730 2936
-rect 826 2104 1730 2138
-rect 694 1900 1248 1934
-rect 1308 1900 1862 1934
-rect 826 1696 1730 1730
-rect 826 898 860 1658
-rect 950 950 1606 1606
-rect 1696 898 1730 1658
-rect 826 826 1730 860
-rect 694 622 1862 656
-rect 826 418 1730 452
-rect 826 -380 860 380
-rect 950 -328 1606 328
-rect 1696 -380 1730 380
-rect 826 -452 1730 -418
-rect 1900 -584 1934 3140
-rect 2104 2974 3008 3008
-rect 2104 2176 2138 2936
+rect 826 2176 860 2210
+rect 1696 2176 1730 2210
+rect 826 2104 860 2138
+rect 3178 3106 3212 3140
+rect 2104 2974 2138 3008
 rect 2228 2228 2884 2884
-rect 2974 2176 3008 2936
-rect 2104 2104 3008 2138
-rect 1972 1900 3140 1934
-rect 2104 1696 3008 1730
-rect 2104 898 2138 1658
+rect 2104 2176 2138 2210
+rect 2974 2176 3008 2210
+rect 2104 2104 2138 2138
+rect -584 1900 -550 1934
+rect 694 1900 728 1934
+rect 1972 1900 2006 1934
+rect -452 1696 -418 1730
+rect -328 950 328 1606
+rect -452 898 -418 932
+rect 418 898 452 932
+rect -452 826 -418 860
+rect 826 1696 860 1730
+rect 950 950 1606 1606
+rect 826 898 860 932
+rect 1696 898 1730 932
+rect 826 826 860 860
+rect 2104 1696 2138 1730
 rect 2228 950 2884 1606
-rect 2974 898 3008 1658
-rect 2104 826 3008 860
-rect 1972 622 3140 656
-rect 2104 418 3008 452
-rect 2104 -380 2138 380
+rect 2104 898 2138 932
+rect 2974 898 3008 932
+rect 2104 826 2138 860
+rect -584 622 -550 656
+rect 694 622 728 656
+rect 1972 622 2006 656
+rect -452 418 -418 452
+rect -328 -328 328 328
+rect -452 -380 -418 -346
+rect 418 -380 452 -346
+rect -452 -452 -418 -418
+rect -656 -584 -622 -550
+rect 826 418 860 452
+rect 950 -328 1606 328
+rect 826 -380 860 -346
+rect 1696 -380 1730 -346
+rect 826 -452 860 -418
+rect 622 -584 656 -550
+rect 2104 418 2138 452
 rect 2228 -328 2884 328
-rect 2974 -380 3008 380
-rect 2104 -452 3008 -418
-rect 3178 -584 3212 3140
-rect -656 -656 3212 -622
+rect 2104 -380 2138 -346
+rect 2974 -380 3008 -346
+rect 2104 -452 2138 -418
+rect 1900 -584 1934 -550
+rect 3178 -584 3212 -550
+rect -656 -656 -622 -622
+rect 3178 -656 3212 -622
 << metal1 >>
 rect -668 3212 3224 3224
 rect -668 3178 -656 3212
+rect -622 3178 3178 3212
 rect 3212 3178 3224 3212
 rect -668 3172 3224 3178
 rect -668 3140 -616 3172
-rect -668 -584 -656 3140
-rect -622 1940 -616 3140
+rect -668 3106 -656 3140
+rect -622 3106 -616 3140
+rect -668 1940 -616 3106
 rect 616 3140 662 3172
+rect 616 3106 622 3140
+rect 656 3106 662 3140
 rect -464 3008 -196 3020
-rect -144 3008 -26 3020
-rect 26 3008 144 3020
-rect 196 3008 464 3020
 rect -464 2974 -452 3008
-rect 452 2974 464 3008
+rect -418 2974 -196 3008
 rect -464 2968 -196 2974
-rect -144 2968 -26 2974
-rect 26 2968 144 2974
-rect 196 2968 464 2974
-rect -464 2936 -412 2968
-rect -464 2176 -452 2936
-rect -418 2176 -412 2936
-rect 412 2936 464 2968
+rect -144 2968 -26 3020
+rect 26 2968 144 3020
+rect 196 2968 464 3020
+rect -464 2210 -412 2968
 rect -334 2884 334 2896
 rect -334 2228 -328 2884
 rect 328 2228 334 2884
 rect -334 2216 334 2228
+rect -464 2176 -452 2210
+rect -418 2176 -412 2210
 rect -464 2144 -412 2176
-rect 412 2176 418 2936
-rect 452 2176 464 2936
+rect 412 2210 464 2968
+rect 412 2176 418 2210
+rect 452 2176 464 2210
 rect 412 2144 464 2176
 rect -464 2138 -196 2144
-rect -144 2138 -26 2144
-rect 26 2138 144 2144
-rect 196 2138 464 2144
 rect -464 2104 -452 2138
-rect 452 2104 464 2138
+rect -418 2104 -196 2138
 rect -464 2092 -196 2104
-rect -144 2092 -26 2104
-rect 26 2092 144 2104
-rect 196 2092 464 2104
-rect 616 1940 622 3140
-rect -622 1934 622 1940
-rect -622 1900 -584 1934
-rect 584 1900 622 1934
-rect -622 1894 622 1900
-rect -622 662 -616 1894
-rect -464 1730 -196 1742
-rect -144 1730 -26 1742
-rect 26 1730 144 1742
-rect 196 1730 464 1742
-rect -464 1696 -452 1730
-rect 452 1696 464 1730
-rect -464 1690 -196 1696
-rect -144 1690 -26 1696
-rect 26 1690 144 1696
-rect 196 1690 464 1696
-rect -464 1658 -412 1690
-rect -464 898 -452 1658
-rect -418 898 -412 1658
-rect 412 1658 464 1690
-rect -334 1606 334 1618
-rect -334 950 -328 1606
-rect 328 950 334 1606
-rect -334 938 334 950
-rect -464 866 -412 898
-rect 412 898 418 1658
-rect 452 898 464 1658
-rect 412 866 464 898
-rect -464 860 -196 866
-rect -144 860 -26 866
-rect 26 860 144 866
-rect 196 860 464 866
-rect -464 826 -452 860
-rect 452 826 464 860
-rect -464 814 -196 826
-rect -144 814 -26 826
-rect 26 814 144 826
-rect 196 814 464 826
-rect 616 662 622 1894
-rect -622 656 622 662
-rect -622 622 -584 656
-rect 584 622 622 656
-rect -622 616 622 622
-rect -622 -584 -616 616
-rect -464 452 -196 464
-rect -144 452 -26 464
-rect 26 452 144 464
-rect 196 452 464 464
-rect -464 418 -452 452
-rect 452 418 464 452
-rect -464 412 -196 418
-rect -144 412 -26 418
-rect 26 412 144 418
-rect 196 412 464 418
-rect -464 380 -412 412
-rect -464 -380 -452 380
-rect -418 -380 -412 380
-rect 412 380 464 412
-rect -334 328 334 340
-rect -334 -328 -328 328
-rect 328 -328 334 328
-rect -334 -340 334 -328
-rect -464 -412 -412 -380
-rect 412 -380 418 380
-rect 452 -380 464 380
-rect 412 -412 464 -380
-rect -464 -418 -196 -412
-rect -144 -418 -26 -412
-rect 26 -418 144 -412
-rect 196 -418 464 -412
-rect -464 -452 -452 -418
-rect 452 -452 464 -418
-rect -464 -464 -196 -452
-rect -144 -464 -26 -452
-rect 26 -464 144 -452
-rect 196 -464 464 -452
-rect -668 -616 -616 -584
-rect 616 -584 622 616
-rect 656 1940 662 3140
+rect -144 2092 -26 2144
+rect 26 2092 144 2144
+rect 196 2092 464 2144
+rect 616 1940 662 3106
 rect 1894 3140 1940 3172
+rect 1894 3106 1900 3140
+rect 1934 3106 1940 3140
 rect 814 3008 1082 3020
-rect 1134 3008 1252 3020
-rect 1304 3008 1422 3020
-rect 1474 3008 1742 3020
 rect 814 2974 826 3008
-rect 1730 2974 1742 3008
+rect 860 2974 1082 3008
 rect 814 2968 1082 2974
-rect 1134 2968 1252 2974
-rect 1304 2968 1422 2974
-rect 1474 2968 1742 2974
-rect 814 2936 866 2968
-rect 814 2176 826 2936
-rect 860 2176 866 2936
-rect 1690 2936 1742 2968
+rect 1134 2968 1252 3020
+rect 1304 2968 1422 3020
+rect 1474 2968 1742 3020
+rect 814 2210 866 2968
 rect 944 2884 1612 2896
 rect 944 2228 950 2884
 rect 1606 2228 1612 2884
 rect 944 2216 1612 2228
+rect 814 2176 826 2210
+rect 860 2176 866 2210
 rect 814 2144 866 2176
-rect 1690 2176 1696 2936
-rect 1730 2176 1742 2936
+rect 1690 2210 1742 2968
+rect 1690 2176 1696 2210
+rect 1730 2176 1742 2210
 rect 1690 2144 1742 2176
 rect 814 2138 1082 2144
-rect 1134 2138 1252 2144
-rect 1304 2138 1422 2144
-rect 1474 2138 1742 2144
 rect 814 2104 826 2138
-rect 1730 2104 1742 2138
+rect 860 2104 1082 2138
 rect 814 2092 1082 2104
-rect 1134 2092 1252 2104
-rect 1304 2092 1422 2104
-rect 1474 2092 1742 2104
-rect 1894 1940 1900 3140
-rect 656 1934 1248 1940
-rect 656 1900 694 1934
-rect 656 1894 1248 1900
-rect 1308 1934 1900 1940
-rect 1862 1900 1900 1934
-rect 1308 1894 1900 1900
-rect 656 662 662 1894
-rect 814 1730 1082 1742
-rect 1134 1730 1252 1742
-rect 1304 1730 1422 1742
-rect 1474 1730 1742 1742
-rect 814 1696 826 1730
-rect 1730 1696 1742 1730
-rect 814 1690 1082 1696
-rect 1134 1690 1252 1696
-rect 1304 1690 1422 1696
-rect 1474 1690 1742 1696
-rect 814 1658 866 1690
-rect 814 898 826 1658
-rect 860 898 866 1658
-rect 1690 1658 1742 1690
-rect 944 1606 1612 1618
-rect 1690 1606 1696 1658
-rect 944 950 950 1606
-rect 1606 950 1696 1606
-rect 944 938 1612 950
-rect 814 866 866 898
-rect 1690 898 1696 950
-rect 1730 898 1742 1658
-rect 1690 866 1742 898
-rect 814 860 1082 866
-rect 1134 860 1252 866
-rect 1304 860 1422 866
-rect 1474 860 1742 866
-rect 814 826 826 860
-rect 1730 826 1742 860
-rect 814 814 1082 826
-rect 1134 814 1252 826
-rect 1304 814 1422 826
-rect 1474 814 1742 826
-rect 1894 662 1900 1894
-rect 656 656 1900 662
-rect 656 622 694 656
-rect 1862 622 1900 656
-rect 656 616 1900 622
-rect 656 -584 662 616
-rect 814 452 1082 464
-rect 1134 452 1252 464
-rect 1304 452 1422 464
-rect 1474 452 1742 464
-rect 814 418 826 452
-rect 1730 418 1742 452
-rect 814 412 1082 418
-rect 1134 412 1252 418
-rect 1304 412 1422 418
-rect 1474 412 1742 418
-rect 814 380 866 412
-rect 814 -380 826 380
-rect 860 -380 866 380
-rect 1690 380 1742 412
-rect 944 328 1612 340
-rect 944 -328 950 328
-rect 1606 -328 1612 328
-rect 944 -340 1612 -328
-rect 814 -412 866 -380
-rect 1690 -380 1696 380
-rect 1730 -380 1742 380
-rect 1690 -412 1742 -380
-rect 814 -418 1082 -412
-rect 1134 -418 1252 -412
-rect 1304 -418 1422 -412
-rect 1474 -418 1742 -412
-rect 814 -452 826 -418
-rect 1730 -452 1742 -418
-rect 814 -464 1082 -452
-rect 1134 -464 1252 -452
-rect 1304 -464 1422 -452
-rect 1474 -464 1742 -452
-rect 616 -616 662 -584
-rect 1894 -584 1900 616
-rect 1934 1940 1940 3140
+rect 1134 2092 1252 2144
+rect 1304 2092 1422 2144
+rect 1474 2092 1742 2144
+rect 1894 1940 1940 3106
 rect 3172 3140 3224 3172
+rect 3172 3106 3178 3140
+rect 3212 3106 3224 3140
 rect 2092 3008 2360 3020
-rect 2412 3008 2530 3020
-rect 2582 3008 2700 3020
-rect 2752 3008 3020 3020
 rect 2092 2974 2104 3008
-rect 3008 2974 3020 3008
+rect 2138 2974 2360 3008
 rect 2092 2968 2360 2974
-rect 2412 2968 2530 2974
-rect 2582 2968 2700 2974
-rect 2752 2968 3020 2974
-rect 2092 2936 2144 2968
-rect 2092 2176 2104 2936
-rect 2138 2176 2144 2936
-rect 2968 2936 3020 2968
+rect 2412 2968 2530 3020
+rect 2582 2968 2700 3020
+rect 2752 2968 3020 3020
+rect 2092 2210 2144 2968
 rect 2222 2884 2890 2896
 rect 2222 2228 2228 2884
 rect 2884 2228 2890 2884
 rect 2222 2216 2890 2228
+rect 2092 2176 2104 2210
+rect 2138 2176 2144 2210
 rect 2092 2144 2144 2176
-rect 2968 2176 2974 2936
-rect 3008 2176 3020 2936
+rect 2968 2210 3020 2968
+rect 2968 2176 2974 2210
+rect 3008 2176 3020 2210
 rect 2968 2144 3020 2176
 rect 2092 2138 2360 2144
-rect 2412 2138 2530 2144
-rect 2582 2138 2700 2144
-rect 2752 2138 3020 2144
 rect 2092 2104 2104 2138
-rect 3008 2104 3020 2138
+rect 2138 2104 2360 2138
 rect 2092 2092 2360 2104
-rect 2412 2092 2530 2104
-rect 2582 2092 2700 2104
-rect 2752 2092 3020 2104
-rect 3172 1940 3178 3140
-rect 1934 1934 3178 1940
-rect 1934 1900 1972 1934
-rect 3140 1900 3178 1934
-rect 1934 1894 3178 1900
-rect 1934 662 1940 1894
+rect 2412 2092 2530 2144
+rect 2582 2092 2700 2144
+rect 2752 2092 3020 2144
+rect 3172 1940 3224 3106
+rect -668 1934 1248 1940
+rect -668 1900 -584 1934
+rect -550 1900 694 1934
+rect 728 1900 1248 1934
+rect -668 1894 1248 1900
+rect 1308 1934 3224 1940
+rect 1308 1900 1972 1934
+rect 2006 1900 3224 1934
+rect 1308 1894 3224 1900
+rect -668 662 -616 1894
+rect -464 1730 -196 1742
+rect -464 1696 -452 1730
+rect -418 1696 -196 1730
+rect -464 1690 -196 1696
+rect -144 1690 -26 1742
+rect 26 1690 144 1742
+rect 196 1690 464 1742
+rect -464 932 -412 1690
+rect -334 1606 334 1618
+rect -334 950 -328 1606
+rect 328 950 334 1606
+rect -334 938 334 950
+rect -464 898 -452 932
+rect -418 898 -412 932
+rect -464 866 -412 898
+rect 412 932 464 1690
+rect 412 898 418 932
+rect 452 898 464 932
+rect 412 866 464 898
+rect -464 860 -196 866
+rect -464 826 -452 860
+rect -418 826 -196 860
+rect -464 814 -196 826
+rect -144 814 -26 866
+rect 26 814 144 866
+rect 196 814 464 866
+rect 616 662 662 1894
+rect 814 1730 1082 1742
+rect 814 1696 826 1730
+rect 860 1696 1082 1730
+rect 814 1690 1082 1696
+rect 1134 1690 1252 1742
+rect 1304 1690 1422 1742
+rect 1474 1690 1742 1742
+rect 814 932 866 1690
+rect 944 1606 1612 1618
+rect 1690 1606 1742 1690
+rect 944 950 950 1606
+rect 1606 950 1742 1606
+rect 944 938 1612 950
+rect 814 898 826 932
+rect 860 898 866 932
+rect 814 866 866 898
+rect 1690 932 1742 950
+rect 1690 898 1696 932
+rect 1730 898 1742 932
+rect 1690 866 1742 898
+rect 814 860 1082 866
+rect 814 826 826 860
+rect 860 826 1082 860
+rect 814 814 1082 826
+rect 1134 814 1252 866
+rect 1304 814 1422 866
+rect 1474 814 1742 866
+rect 1894 662 1940 1894
 rect 2092 1730 2360 1742
-rect 2412 1730 2530 1742
-rect 2582 1730 2700 1742
-rect 2752 1730 3020 1742
 rect 2092 1696 2104 1730
-rect 3008 1696 3020 1730
+rect 2138 1696 2360 1730
 rect 2092 1690 2360 1696
-rect 2412 1690 2530 1696
-rect 2582 1690 2700 1696
-rect 2752 1690 3020 1696
-rect 2092 1658 2144 1690
-rect 2092 898 2104 1658
-rect 2138 898 2144 1658
-rect 2968 1658 3020 1690
+rect 2412 1690 2530 1742
+rect 2582 1690 2700 1742
+rect 2752 1690 3020 1742
+rect 2092 932 2144 1690
 rect 2222 1606 2890 1618
 rect 2222 950 2228 1606
 rect 2884 950 2890 1606
 rect 2222 938 2890 950
+rect 2092 898 2104 932
+rect 2138 898 2144 932
 rect 2092 866 2144 898
-rect 2968 898 2974 1658
-rect 3008 898 3020 1658
+rect 2968 932 3020 1690
+rect 2968 898 2974 932
+rect 3008 898 3020 932
 rect 2968 866 3020 898
 rect 2092 860 2360 866
-rect 2412 860 2530 866
-rect 2582 860 2700 866
-rect 2752 860 3020 866
 rect 2092 826 2104 860
-rect 3008 826 3020 860
+rect 2138 826 2360 860
 rect 2092 814 2360 826
-rect 2412 814 2530 826
-rect 2582 814 2700 826
-rect 2752 814 3020 826
-rect 3172 662 3178 1894
-rect 1934 656 3178 662
-rect 1934 622 1972 656
-rect 3140 622 3178 656
-rect 1934 616 3178 622
-rect 1934 -584 1940 616
+rect 2412 814 2530 866
+rect 2582 814 2700 866
+rect 2752 814 3020 866
+rect 3172 662 3224 1894
+rect -668 656 3224 662
+rect -668 622 -584 656
+rect -550 622 694 656
+rect 728 622 1972 656
+rect 2006 622 3224 656
+rect -668 616 3224 622
+rect -668 -550 -616 616
+rect -464 452 -196 464
+rect -464 418 -452 452
+rect -418 418 -196 452
+rect -464 412 -196 418
+rect -144 412 -26 464
+rect 26 412 144 464
+rect 196 412 464 464
+rect -464 -346 -412 412
+rect -334 328 334 340
+rect -334 -328 -328 328
+rect 328 -328 334 328
+rect -334 -340 334 -328
+rect -464 -380 -452 -346
+rect -418 -380 -412 -346
+rect -464 -412 -412 -380
+rect 412 -346 464 412
+rect 412 -380 418 -346
+rect 452 -380 464 -346
+rect 412 -412 464 -380
+rect -464 -418 -196 -412
+rect -464 -452 -452 -418
+rect -418 -452 -196 -418
+rect -464 -464 -196 -452
+rect -144 -464 -26 -412
+rect 26 -464 144 -412
+rect 196 -464 464 -412
+rect -668 -584 -656 -550
+rect -622 -584 -616 -550
+rect -668 -616 -616 -584
+rect 616 -550 662 616
+rect 814 452 1082 464
+rect 814 418 826 452
+rect 860 418 1082 452
+rect 814 412 1082 418
+rect 1134 412 1252 464
+rect 1304 412 1422 464
+rect 1474 412 1742 464
+rect 814 -346 866 412
+rect 944 328 1612 340
+rect 944 -328 950 328
+rect 1606 -328 1612 328
+rect 944 -340 1612 -328
+rect 814 -380 826 -346
+rect 860 -380 866 -346
+rect 814 -412 866 -380
+rect 1690 -346 1742 412
+rect 1690 -380 1696 -346
+rect 1730 -380 1742 -346
+rect 1690 -412 1742 -380
+rect 814 -418 1082 -412
+rect 814 -452 826 -418
+rect 860 -452 1082 -418
+rect 814 -464 1082 -452
+rect 1134 -464 1252 -412
+rect 1304 -464 1422 -412
+rect 1474 -464 1742 -412
+rect 616 -584 622 -550
+rect 656 -584 662 -550
+rect 616 -616 662 -584
+rect 1894 -550 1940 616
 rect 2092 452 2360 464
-rect 2412 452 2530 464
-rect 2582 452 2700 464
-rect 2752 452 3020 464
 rect 2092 418 2104 452
-rect 3008 418 3020 452
+rect 2138 418 2360 452
 rect 2092 412 2360 418
-rect 2412 412 2530 418
-rect 2582 412 2700 418
-rect 2752 412 3020 418
-rect 2092 380 2144 412
-rect 2092 -380 2104 380
-rect 2138 -380 2144 380
-rect 2968 380 3020 412
+rect 2412 412 2530 464
+rect 2582 412 2700 464
+rect 2752 412 3020 464
+rect 2092 -346 2144 412
 rect 2222 328 2890 340
 rect 2222 -328 2228 328
 rect 2884 -328 2890 328
 rect 2222 -340 2890 -328
+rect 2092 -380 2104 -346
+rect 2138 -380 2144 -346
 rect 2092 -412 2144 -380
-rect 2968 -380 2974 380
-rect 3008 -380 3020 380
+rect 2968 -346 3020 412
+rect 2968 -380 2974 -346
+rect 3008 -380 3020 -346
 rect 2968 -412 3020 -380
 rect 2092 -418 2360 -412
-rect 2412 -418 2530 -412
-rect 2582 -418 2700 -412
-rect 2752 -418 3020 -412
 rect 2092 -452 2104 -418
-rect 3008 -452 3020 -418
+rect 2138 -452 2360 -418
 rect 2092 -464 2360 -452
-rect 2412 -464 2530 -452
-rect 2582 -464 2700 -452
-rect 2752 -464 3020 -452
+rect 2412 -464 2530 -412
+rect 2582 -464 2700 -412
+rect 2752 -464 3020 -412
+rect 1894 -584 1900 -550
+rect 1934 -584 1940 -550
 rect 1894 -616 1940 -584
-rect 3172 -584 3178 616
-rect 3212 -584 3224 3140
+rect 3172 -550 3224 616
+rect 3172 -584 3178 -550
+rect 3212 -584 3224 -550
 rect 3172 -616 3224 -584
 rect -668 -622 3224 -616
 rect -668 -656 -656 -622
+rect -622 -656 3178 -622
 rect 3212 -656 3224 -622
 rect -668 -668 3224 -656
 << via1 >>
-rect -196 3008 -144 3020
-rect -26 3008 26 3020
-rect 144 3008 196 3020
-rect -196 2974 -144 3008
-rect -26 2974 26 3008
-rect 144 2974 196 3008
-rect -196 2968 -144 2974
-rect -26 2968 26 2974
-rect 144 2968 196 2974
+rect -196 2968 -144 3020
+rect -26 2968 26 3020
+rect 144 2968 196 3020
 rect -196 2700 -144 2752
 rect -26 2700 26 2752
 rect 144 2700 196 2752
-rect -196 2138 -144 2144
-rect -26 2138 26 2144
-rect 144 2138 196 2144
-rect -196 2104 -144 2138
-rect -26 2104 26 2138
-rect 144 2104 196 2138
-rect -196 2092 -144 2104
-rect -26 2092 26 2104
-rect 144 2092 196 2104
-rect -196 1730 -144 1742
-rect -26 1730 26 1742
-rect 144 1730 196 1742
-rect -196 1696 -144 1730
-rect -26 1696 26 1730
-rect 144 1696 196 1730
-rect -196 1690 -144 1696
-rect -26 1690 26 1696
-rect 144 1690 196 1696
-rect -196 1082 -144 1134
-rect -26 1082 26 1134
-rect 144 1082 196 1134
-rect -196 860 -144 866
-rect -26 860 26 866
-rect 144 860 196 866
-rect -196 826 -144 860
-rect -26 826 26 860
-rect 144 826 196 860
-rect -196 814 -144 826
-rect -26 814 26 826
-rect 144 814 196 826
-rect -196 452 -144 464
-rect -26 452 26 464
-rect 144 452 196 464
-rect -196 418 -144 452
-rect -26 418 26 452
-rect 144 418 196 452
-rect -196 412 -144 418
-rect -26 412 26 418
-rect 144 412 196 418
-rect -196 144 -144 196
-rect -26 144 26 196
-rect 144 144 196 196
-rect -196 -418 -144 -412
-rect -26 -418 26 -412
-rect 144 -418 196 -412
-rect -196 -452 -144 -418
-rect -26 -452 26 -418
-rect 144 -452 196 -418
-rect -196 -464 -144 -452
-rect -26 -464 26 -452
-rect 144 -464 196 -452
-rect 1082 3008 1134 3020
-rect 1252 3008 1304 3020
-rect 1422 3008 1474 3020
-rect 1082 2974 1134 3008
-rect 1252 2974 1304 3008
-rect 1422 2974 1474 3008
-rect 1082 2968 1134 2974
-rect 1252 2968 1304 2974
-rect 1422 2968 1474 2974
+rect -196 2092 -144 2144
+rect -26 2092 26 2144
+rect 144 2092 196 2144
+rect 1082 2968 1134 3020
+rect 1252 2968 1304 3020
+rect 1422 2968 1474 3020
 rect 1082 2360 1134 2412
 rect 1252 2360 1304 2412
 rect 1422 2360 1474 2412
-rect 1082 2138 1134 2144
-rect 1252 2138 1304 2144
-rect 1422 2138 1474 2144
-rect 1082 2104 1134 2138
-rect 1252 2104 1304 2138
-rect 1422 2104 1474 2138
-rect 1082 2092 1134 2104
-rect 1252 2092 1304 2104
-rect 1422 2092 1474 2104
-rect 1082 1730 1134 1742
-rect 1252 1730 1304 1742
-rect 1422 1730 1474 1742
-rect 1082 1696 1134 1730
-rect 1252 1696 1304 1730
-rect 1422 1696 1474 1730
-rect 1082 1690 1134 1696
-rect 1252 1690 1304 1696
-rect 1422 1690 1474 1696
-rect 1082 860 1134 866
-rect 1252 860 1304 866
-rect 1422 860 1474 866
-rect 1082 826 1134 860
-rect 1252 826 1304 860
-rect 1422 826 1474 860
-rect 1082 814 1134 826
-rect 1252 814 1304 826
-rect 1422 814 1474 826
-rect 1082 452 1134 464
-rect 1252 452 1304 464
-rect 1422 452 1474 464
-rect 1082 418 1134 452
-rect 1252 418 1304 452
-rect 1422 418 1474 452
-rect 1082 412 1134 418
-rect 1252 412 1304 418
-rect 1422 412 1474 418
-rect 1082 -196 1134 -144
-rect 1252 -196 1304 -144
-rect 1422 -196 1474 -144
-rect 1082 -418 1134 -412
-rect 1252 -418 1304 -412
-rect 1422 -418 1474 -412
-rect 1082 -452 1134 -418
-rect 1252 -452 1304 -418
-rect 1422 -452 1474 -418
-rect 1082 -464 1134 -452
-rect 1252 -464 1304 -452
-rect 1422 -464 1474 -452
-rect 2360 3008 2412 3020
-rect 2530 3008 2582 3020
-rect 2700 3008 2752 3020
-rect 2360 2974 2412 3008
-rect 2530 2974 2582 3008
-rect 2700 2974 2752 3008
-rect 2360 2968 2412 2974
-rect 2530 2968 2582 2974
-rect 2700 2968 2752 2974
+rect 1082 2092 1134 2144
+rect 1252 2092 1304 2144
+rect 1422 2092 1474 2144
+rect 2360 2968 2412 3020
+rect 2530 2968 2582 3020
+rect 2700 2968 2752 3020
 rect 2360 2700 2412 2752
 rect 2530 2700 2582 2752
 rect 2700 2700 2752 2752
-rect 2360 2138 2412 2144
-rect 2530 2138 2582 2144
-rect 2700 2138 2752 2144
-rect 2360 2104 2412 2138
-rect 2530 2104 2582 2138
-rect 2700 2104 2752 2138
-rect 2360 2092 2412 2104
-rect 2530 2092 2582 2104
-rect 2700 2092 2752 2104
-rect 2360 1730 2412 1742
-rect 2530 1730 2582 1742
-rect 2700 1730 2752 1742
-rect 2360 1696 2412 1730
-rect 2530 1696 2582 1730
-rect 2700 1696 2752 1730
-rect 2360 1690 2412 1696
-rect 2530 1690 2582 1696
-rect 2700 1690 2752 1696
+rect 2360 2092 2412 2144
+rect 2530 2092 2582 2144
+rect 2700 2092 2752 2144
+rect -196 1690 -144 1742
+rect -26 1690 26 1742
+rect 144 1690 196 1742
+rect -196 1082 -144 1134
+rect -26 1082 26 1134
+rect 144 1082 196 1134
+rect -196 814 -144 866
+rect -26 814 26 866
+rect 144 814 196 866
+rect 1082 1690 1134 1742
+rect 1252 1690 1304 1742
+rect 1422 1690 1474 1742
+rect 1082 814 1134 866
+rect 1252 814 1304 866
+rect 1422 814 1474 866
+rect 2360 1690 2412 1742
+rect 2530 1690 2582 1742
+rect 2700 1690 2752 1742
 rect 2360 1082 2412 1134
 rect 2530 1082 2582 1134
 rect 2700 1082 2752 1134
-rect 2360 860 2412 866
-rect 2530 860 2582 866
-rect 2700 860 2752 866
-rect 2360 826 2412 860
-rect 2530 826 2582 860
-rect 2700 826 2752 860
-rect 2360 814 2412 826
-rect 2530 814 2582 826
-rect 2700 814 2752 826
-rect 2360 452 2412 464
-rect 2530 452 2582 464
-rect 2700 452 2752 464
-rect 2360 418 2412 452
-rect 2530 418 2582 452
-rect 2700 418 2752 452
-rect 2360 412 2412 418
-rect 2530 412 2582 418
-rect 2700 412 2752 418
+rect 2360 814 2412 866
+rect 2530 814 2582 866
+rect 2700 814 2752 866
+rect -196 412 -144 464
+rect -26 412 26 464
+rect 144 412 196 464
+rect -196 144 -144 196
+rect -26 144 26 196
+rect 144 144 196 196
+rect -196 -464 -144 -412
+rect -26 -464 26 -412
+rect 144 -464 196 -412
+rect 1082 412 1134 464
+rect 1252 412 1304 464
+rect 1422 412 1474 464
+rect 1082 -196 1134 -144
+rect 1252 -196 1304 -144
+rect 1422 -196 1474 -144
+rect 1082 -464 1134 -412
+rect 1252 -464 1304 -412
+rect 1422 -464 1474 -412
+rect 2360 412 2412 464
+rect 2530 412 2582 464
+rect 2700 412 2752 464
 rect 2360 144 2412 196
 rect 2530 144 2582 196
 rect 2700 144 2752 196
-rect 2360 -418 2412 -412
-rect 2530 -418 2582 -412
-rect 2700 -418 2752 -412
-rect 2360 -452 2412 -418
-rect 2530 -452 2582 -418
-rect 2700 -452 2752 -418
-rect 2360 -464 2412 -452
-rect 2530 -464 2582 -452
-rect 2700 -464 2752 -452
+rect 2360 -464 2412 -412
+rect 2530 -464 2582 -412
+rect 2700 -464 2752 -412
 << metal2 >>
 rect -1040 3022 3596 3026
 rect -1040 2966 -1028 3022
