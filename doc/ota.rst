@@ -214,7 +214,7 @@ Layout
 .. image:: figures/ota.png
    :alt: OTA layout
 
-The cell stands in four rows from ``vss`` up, with side b the mirror image of side a about the vertical axis through the pair. Each part keeps its wiring on metal1 and metal2 and hands every net out on a metal3 strap beside its ring. Between the rows lie channels of metal3 trunks, one for each net, and metal4 risers join the straps to their trunks. The folding nodes, the cascode gates and the outputs take mirrored straps and risers on the two sides. The supplies have trunks in two channels each, joined by a riser outside the rows, so that no supply riser crosses a row.
+The cell stands in four rows from ``vss`` up. In the rows of the pair and of the sources, side b is the mirror image of side a about the vertical axis through the pair, and the sinks below are placed in common centroid about the same axis. Each part keeps its wiring on metal1 and metal2 and hands every net out on a metal3 strap beside its ring. Between the rows lie channels of metal3 trunks, one for each net, and metal4 risers join the straps to their trunks. The folding nodes, the cascode gates and the outputs take mirrored straps and risers on the two sides. The supplies have trunks in two channels each, joined by a riser outside the rows, so that no supply riser crosses a row.
 
 .. list-table::
    :header-rows: 1
@@ -248,7 +248,7 @@ The sinks are 28 chains of a 4 um device over a 20 um device in four rows of sev
 
 The source bank holds the upper sources and the diode in its first row, ``XBP`` at the left end and the fingers of ``XUA`` and ``XUB`` as UA UB UB UA pairs, and the 18 tail fingers in the two rows above it. The tail's rows take the tail's own width, so the tail fault below changes only them.
 
-The cell measures 244.1 by 191.0 um, and ``signoff run`` reports 46,687 um² as ``ota.area_um2``, against a design target of 15,000 um². Its parts alone take 23,900 um²: the sinks 10,000 um², the four boosters 7,800 um², the bias and references 2,750 um², the source bank 1,700 um², the pair 1,250 um² and the four cascode banks 470 um². The sinks set the area. Their 28 chains of 5 by 24 um hold 3,360 um² of gate for the noise budget, and each row carries the tracks of up to eight nets. Every part has its own ring, straps and end dummies, and the channels between the rows and the space beside the rows that are narrower than the sinks take the other half of the cell. The target is out of reach with these sinks, since they and the boosters alone exceed it.
+The cell measures 244.1 by 191.0 um, and ``signoff run`` reports 46,687 um² as ``ota.area_um2``, against a design target of 15,000 um². Its parts alone take 23,900 um², of which the sinks take 10,000 um², the four boosters 7,800 um², the bias and references 2,750 um², the source bank 1,700 um², the pair 1,250 um² and the four cascode banks 470 um². The sinks set the area. Their 28 chains of 5 by 24 um hold 3,360 um² of gate for the noise budget, and each row carries the tracks of up to eight nets. Every part has its own ring, straps and end dummies, and the channels between the rows and the space beside the rows that are narrower than the sinks take the other half of the cell. The target is out of reach with these sinks, since they and the boosters alone exceed it.
 
 Results
 -------
