@@ -494,7 +494,29 @@ The overshoot of a 0.8 V step includes slewing and the boosters' recovery, so th
      - 47
      - 60
 
-The extracted cell rings more than the schematic and settles within the 1.2 us target by 38 ns at ss_125 and 8 ns at sf_m40 only. The wiring adds about 180 fF to each folding node and 35 fF to each booster's output, beside its 5/1 um MOS capacitor, which lowers both the folding-node pole and the boosters' unity-gain frequencies. Which of the two sets the ringing has not been traced.
+The extracted cell rings more than the schematic and settles within the 1.2 us target by 38 ns at ss_125 and 8 ns at sf_m40 only. The wiring adds about 180 fF to each folding node and 35 fF to each booster's output, beside its 5/1 um MOS capacitor. The closed-loop AC response of the extracted cell shows no peaking at sf_m40, so the overshoot comes from the large step, in which the boosters leave regulation while the outputs slew and recover afterwards. Two copies of the extracted netlist of the sf_m40 run, each with the wiring capacitors of some nets taken out, were simulated with the same deck.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Extracted netlist at sf_m40
+     - β·GBW (MHz)
+     - Settling (us)
+     - Overshoot (%)
+   * - as extracted
+     - 2.82
+     - 1.192
+     - 21.0
+   * - without the wiring capacitance of ``gna``, ``gnb``, ``gpa`` and ``gpb``
+     - 2.65
+     - 1.068
+     - 14.0
+   * - without the wiring capacitance of ``xa`` and ``xb``
+     - 2.72
+     - 1.149
+     - 18.1
+
+The boosters' output wiring costs most of the settling time lost, by slowing their recovery, and the folding nodes' wiring the rest. The boosters' MOS capacitors were sized for the schematic and have not been re-centred for the layout's wiring.
 
 The folding nodes carry the most wiring of the cell's signal nets. The pex netlist of ``signoff sim signoff/thetra.toml ota_noise --corner tt_27`` gives ``xa`` 180.9 fF and ``xb`` 183.2 fF, summed over every other net, of which 70 fF and 73 fF go to ``vss`` and 39.5 fF each to the sinks' middle nodes. A first layout, which put the ``vss`` track of every sink row beside ``xb`` alone, gave 152 fF and 170 fF. The sinks' tracks now lie in the order ``sa``, ``xa``, ``vss``, ``xb``, ``sb``, so both nodes see alike neighbours.
 
