@@ -15,7 +15,7 @@ proc size {name key} {
     return [dict get $sizes $name $key]
 }
 proc pair {chain} {
-    return [thetra::chain $chain [thetra::flip $chain]]
+    return [pairs $chain 1]
 }
 proc pairs {chain count} {
     return [thetra::chain {*}[lrepeat $count $chain [thetra::flip $chain]]]
@@ -176,6 +176,21 @@ thetra::build ota {
     }
     proc width {part} {return [expr {[lindex [dict get $part box] 2] - [lindex [dict get $part box] 0]}]}
     proc tall {part} {return [expr {[lindex [dict get $part box] 3] - [lindex [dict get $part box] 1]}]}
+    proc gather {net instances} {
+        set found {}
+        foreach instance $instances {
+            lappend found {*}[pick $instance $net]
+        }
+        return $found
+    }
+
+    # a supply's trunks in two channels, joined by a riser at x
+    # Returns the ends of both trunks.
+    proc supply {net x low high lower upper} {
+        set joint [list $net m3 $x $low $x $low]
+        return [list [thetra::wire $net $low [concat [gather $net $lower] [list $joint]]] \
+                     [thetra::wire $net $high [concat [list $joint] [gather $net $upper]]]]
+    }
     proc pick {instance args} {
         set found {}
         foreach pin [dict get $instance pins] {
@@ -304,28 +319,12 @@ thetra::build ota {
     }
     set left [expr {$left - 2.0}]
     set right [expr {$right + 2.0}]
-    set lower {}
-    foreach instance [list $S $NC(a) $NC(b) $BNN(a) $BNN(b)] {
-        lappend lower {*}[pick $instance vss]
-    }
-    set low [dict get $level(1) vss]
-    dict set ends vss [thetra::wire vss $low [concat $lower [list [list vss m3 $left $low $left $low]]]]
-    set upper [list [list vss m3 $left $low $left $low]]
-    foreach instance [list $BPN(a) $BPN(b) $BN $RF] {
-        lappend upper {*}[pick $instance vss]
-    }
-    thetra::wire vss [dict get $level(3) vss] $upper
-    set lower {}
-    foreach instance [list $P $BNP(a) $BNP(b) $BNR(a) $BNR(b)] {
-        lappend lower {*}[pick $instance vdd]
-    }
-    set low [dict get $level(2) vdd]
-    thetra::wire vdd $low [concat $lower [list [list vdd m3 $right $low $right $low]]]
-    set upper [list [list vdd m3 $right $low $right $low]]
-    foreach instance [list $U $PC(a) $PC(b) $BPP(a) $BPP(b) $BN $BP $RF] {
-        lappend upper {*}[pick $instance vdd]
-    }
-    dict set ends vdd [thetra::wire vdd [dict get $level(3) vdd] $upper]
+    set vss [supply vss $left [dict get $level(1) vss] [dict get $level(3) vss] \
+        [list $S $NC(a) $NC(b) $BNN(a) $BNN(b)] [list $BPN(a) $BPN(b) $BN $RF]]
+    set vdd [supply vdd $right [dict get $level(2) vdd] [dict get $level(3) vdd] \
+        [list $P $BNP(a) $BNP(b) $BNR(a) $BNR(b)] [list $U $PC(a) $PC(b) $BPP(a) $BPP(b) $BN $BP $RF]]
+    dict set ends vss [lindex $vss 0]
+    dict set ends vdd [lindex $vdd 1]
 
     # names of the inner nets that the benches seed, on their trunks
     foreach {net row} {xa 1 xb 1 gna 1 gnb 1 s 2 vbn 2 rn 2 refn 2 vbp 2 ya 3 yb 3 gpa 3 gpb 3 refp 3 rp 3} {
