@@ -12,7 +12,7 @@ BLOCKS := ota
 
 export PDK_ROOT
 
-.PHONY: all layout test check-layout signoff clean
+.PHONY: all layout test check-layout signoff mc clean
 .DELETE_ON_ERROR:
 
 all: layout signoff
@@ -47,6 +47,17 @@ check-layout: $(PRIMITIVES:%=build/mag/%.mag) $(BLOCKS:%=build/mag/%.mag)
 signoff: layout
 	signoff run $(CONFIG); status=$$?; \
 	cat build/signoff/thetra/spec/table.md; exit $$status
+
+# The samples run at the corner where signoff run takes the stretch row's 40.
+SAMPLES := 500
+MC_CORNER := tt_m40
+MC_RUN = signoff sim $(CONFIG) comparator --corner $(MC_CORNER) --samples $(SAMPLES)
+
+mc: layout
+	@mkdir -p build/log
+	$(MC_RUN) >build/log/mc.log 2>&1 || { tail -20 build/log/mc.log; exit 1; }
+	tclsh benches/samples.tcl build/signoff/thetra.sim.comparator/spec/comparator offset_mv $(SAMPLES) \
+		"$(MC_RUN) at $$(git rev-parse --short HEAD 2>/dev/null || echo 'an unknown commit')" doc/comparator_mc.txt
 
 clean:
 	rm -rf build
