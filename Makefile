@@ -8,7 +8,7 @@ CELLS := $(basename $(notdir $(wildcard layout/*.tcl)))
 LIBRARY := $(wildcard lib/*.tcl)
 MAGS := $(CELLS:%=build/mag/%.mag)
 PRIMITIVES := $(filter diffpair_% mirror_% bank_% tgate_% mimarray_% ptapring_% dnwring_% pnparray_%,$(CELLS))
-BLOCKS := ota
+BLOCKS := ota comparator
 
 export PDK_ROOT
 
@@ -20,6 +20,10 @@ all: layout signoff
 layout: $(MAGS)
 
 build/mag/ota.mag: design/ota_sizes.txt
+
+# The comparator saves its own copy of the pair primitive as a part of the
+# same name, so it runs after the primitive's script and not beside it.
+build/mag/comparator.mag: build/mag/diffpair_n_w5l1x8.mag
 
 build/mag/%.mag: layout/%.tcl $(LIBRARY)
 	@mkdir -p build/log

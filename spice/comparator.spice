@@ -33,4 +33,18 @@ XOQA yb ia vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 m=1 mult=1
 XOQB outn outp yb vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 m=1 mult=1
 XOMA outn ia vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 m=1 mult=1
 XOMB outn outp vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 m=1 mult=1
+* end dummies of the banks whose inner strip is a signal net
+XDUMNDA da vss vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 m=2 mult=2
+XDUMNDB db vss vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 m=2 mult=2
+XDUMNIA ia vss vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 m=1 mult=1
+XDUMNIB ib vss vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 m=1 mult=1
+XDUMPLA la vdd vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 m=1 mult=1
+XDUMPLB lb vdd vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 m=1 mult=1
+XDUMPDA da vdd vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 m=1 mult=1
+XDUMPDB db vdd vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 m=1 mult=1
+XDUMPIA ia vdd vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 m=1 mult=1
+XDUMPIB ib vdd vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 m=1 mult=1
+XDUMPOUTN outn vdd vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 m=1 mult=1
+XDUMPOUTP outp vdd vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 m=1 mult=1
+XDUMPT tail vdd vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 m=2 mult=2
 .ends
