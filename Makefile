@@ -22,8 +22,10 @@ layout: $(MAGS)
 build/mag/ota.mag: design/ota_sizes.txt
 
 # The comparator saves its own copy of the pair primitive as a part of the
-# same name, so it runs after the primitive's script and not beside it.
-build/mag/comparator.mag: build/mag/diffpair_n_w5l1x8.mag
+# same name, so it runs after the primitive's script and not beside it. The
+# prerequisite is order-only, so that a later change to the primitive's file
+# is checked as it stands and not drawn over by a rebuilt comparator.
+build/mag/comparator.mag: | build/mag/diffpair_n_w5l1x8.mag
 
 build/mag/%.mag: layout/%.tcl $(LIBRARY)
 	@mkdir -p build/log

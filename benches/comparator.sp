@@ -1,11 +1,12 @@
-Comparator trip points by slow ramps, decision time, kickback and supply
+Comparator trip points by a slow ramp and halvings, decision time, kickback and supply
 
 .param vcm = 0.9
 .param refcm = 0.9
 .param threshold = 62.5m
 .param trips = 0
 .param period = 100n
-.param cycles = 12
+.param cycles = 9
+.param halvings = 9
 .param span = 40m
 .param overdrive = 1m
 .param strobe = 5u
@@ -17,6 +18,7 @@ Comparator trip points by slow ramps, decision time, kickback and supply
 .csparam trips = {trips}
 .csparam period = {period}
 .csparam cycles = {cycles}
+.csparam halvings = {halvings}
 .csparam span = {span}
 .csparam overdrive = {overdrive}
 .csparam strobe = {strobe}
@@ -69,9 +71,9 @@ else
 end
 
 * trip points
-* Three ramps of the signal difference, one decision a period, each ramp
-* spanning the bracket that the one before found with a step to spare on
-* either side. The first ramp spans span either side of the reference.
+* A slow ramp of the signal difference, one decision a period, brackets each
+* trip point within one step, and halvings of that bracket, one decision a
+* run, close in on it.
 foreach reference $references
   let top = const.refcm + $reference/2
   let bottom = const.refcm - $reference/2
@@ -79,43 +81,58 @@ foreach reference $references
   alter vrefn dc = $&bottom
   let step = 2*const.span/(const.cycles - 1)
   let low = $reference - const.span
+  let high = low + step*const.cycles
+  let plow = const.vcm + low/2
+  let phigh = const.vcm + high/2
+  let nlow = const.vcm - low/2
+  let nhigh = const.vcm - high/2
+  alter @vinp[pulse] = [ $&plow $&phigh $edge $ramp 1n 1 2 ]
+  alter @vinn[pulse] = [ $&nlow $&nhigh $edge $ramp 1n 1 2 ]
   set step = $&step
   set low = $&low
-  foreach pass 1 2 3
-    let high = $low + $step*const.cycles
-    let plow = const.vcm + $low/2
-    let phigh = const.vcm + high/2
-    let nlow = const.vcm - $low/2
-    let nhigh = const.vcm - high/2
-    alter @vinp[pulse] = [ $&plow $&phigh $edge $ramp 1n 1 2 ]
-    alter @vinn[pulse] = [ $&nlow $&nhigh $edge $ramp 1n 1 2 ]
-    tran 1n $ramp 0 20n
-    let first = -1
-    let k = 0
-    while k < const.cycles
-      let at = (k + 1)*const.period - 2n
-      meas tran decided find v(outp) at=$&at
-      if first < 0
-        if decided > const.supply/2
-          let first = k
-        end
+  tran 1n $ramp 0 20n
+  let first = -1
+  let k = 0
+  while k < const.cycles
+    let at = (k + 1)*const.period - 2n
+    meas tran decided find v(outp) at=$&at
+    if first < 0
+      if decided > const.supply/2
+        let first = k
       end
-      let k = k + 1
     end
-    if first < 1
-      echo "comparator: no trip point inside the ramp from $low V up"
-      set valid = 0
-      let first = 1
-    end
-    let lastlow = $low + (first - 1)*$step
-    let point = (lastlow + $step/2)*1e3
-    let step = $step/(const.cycles - 3)
-    let low = lastlow - step
-    set step = $&step
-    set low = $&low
-    set point = $&point
+    let k = k + 1
   end
-  set found = ( $found $point )
+  if first < 1
+    echo "comparator: no trip point inside the ramp from $low V up"
+    set valid = 0
+    let first = 1
+  end
+  let low = $low + (first - 1)*$step
+  let high = low + $step
+  set low = $&low
+  set high = $&high
+  set count = 0
+  while $count < const.halvings
+    let middle = ($low + $high)/2
+    let positive = const.vcm + middle/2
+    let negative = const.vcm - middle/2
+    set middle = $&middle
+    alter @vinp[pulse] = [ $&positive $&positive 0 1 1 1 2 ]
+    alter @vinn[pulse] = [ $&negative $&negative 0 1 1 1 2 ]
+    tran 1n $period 0 20n
+    let at = const.period - 2n
+    meas tran decided find v(outp) at=$&at
+    if decided > const.supply/2
+      set high = $middle
+    else
+      set low = $middle
+    end
+    let count = $count + 1
+    set count = $&count
+  end
+  let point = ($low + $high)/2*1e3
+  set found = ( $found $&point )
 end
 
 if $valid > 0
@@ -172,7 +189,8 @@ if const.trips < 0.5
   end
 
   * decisions at the ends of the signal range against each threshold
-  * Each input swings between 0.5 V and 1.3 V, one decision a period.
+  * Each input swings between 0.5 V and 1.3 V, the difference from -0.8 V in
+  * the first period to +0.8 V in the second.
   set wrong = 0
   let high = const.threshold
   let low = -const.threshold
@@ -183,16 +201,15 @@ if const.trips < 0.5
     let phigh = const.vcm + 0.4
     alter vrefp dc = $&top
     alter vrefn dc = $&bottom
-    alter @vinp[pulse] = [ $&plow $&phigh $period 1n 1n $width $twice ]
-    alter @vinn[pulse] = [ $&phigh $&plow $period 1n 1n $width $twice ]
-    tran 1n $three 0 20n
+    alter @vinp[pulse] = [ $&plow $&phigh $period 1n 1n 1 2 ]
+    alter @vinn[pulse] = [ $&phigh $&plow $period 1n 1n 1 2 ]
+    tran 1n $twice 0 20n
     let k = 0
-    while k < 3
+    while k < 2
       let at = (k + 1)*const.period - 2n
       meas tran decided find v(outp) at=$&at
       let given = decided gt const.supply/2
-      let expected = k - 2*floor(k/2)
-      if given ne expected
+      if given ne k
         let wrong = $wrong + 1
         set wrong = $&wrong
       end
@@ -206,19 +223,20 @@ if const.trips < 0.5
   * sign at every strobe, so that every decision moves the outputs.
   let high = const.gap - 1n
   let strobe = const.strobe
+  let half = const.strobe/2
   let twice = 2*const.strobe
   let width = const.strobe - 1n
   let plow = const.vcm - 5m
   let phigh = const.vcm + 5m
-  let stop = 6*const.strobe
+  let stop = 3*const.strobe
   alter vrefp dc = const.refcm
   alter vrefn dc = const.refcm
-  alter @vlatch[pulse] = [ 0 $supply $&strobe 1n 1n $&high $&strobe ]
+  alter @vlatch[pulse] = [ 0 $supply $&half 1n 1n $&high $&strobe ]
   alter @vinp[pulse] = [ $&plow $&phigh $&strobe 1n 1n $&width $&twice ]
   alter @vinn[pulse] = [ $&phigh $&plow $&strobe 1n 1n $&width $&twice ]
   tran 1n $&stop 0 200n
-  let from = 2*const.strobe
-  let stop = 6*const.strobe
+  let from = const.strobe
+  let stop = 3*const.strobe
   meas tran current avg i(vsupply) from=$&from to=$&stop
   let idd = -current*1e6
   echo "idd_ua = $&idd"

@@ -99,6 +99,10 @@ namespace eval comparator {
         return [readfile [file join $::root tests cases comparator_bisection.sp]]
     }
 
+    proc ramp {} {
+        return [readfile [file join $::root tests cases comparator_ramp.sp]]
+    }
+
     proc near {value reference tolerance} {
         return [expr {abs($value - $reference) <= $tolerance}]
     }
@@ -138,11 +142,13 @@ namespace eval comparator {
         list [lsort [dict keys $found]] [dict get $found wrong_decisions] [near [dict get $found offset_mv] 0 0.1]
     } -result {{decision_ns idd_ua kick_inn_fc kick_inp_fc kick_refn_fc kick_refp_fc offset_mv wrong_decisions} 0 1}
 
-    case ramp-bisection {a mismatch sample's offset by ramps and by bisection agree within 0.5 mV} -body {
-        set ramps [dict get [figures [simulate [bench] [header 2]]] offset_mv]
+    case ramp-bisection {on a mismatch sample a slow ramp of 0.1 mV a decision, a bisection from 40 mV either side and the bench agree within 0.5 mV} -body {
+        set bench [dict get [figures [simulate [bench] [header 2]]] offset_mv]
+        set ramp [dict get [figures [simulate [ramp] [header 2]]] offset_mv]
         set halves [dict get [figures [simulate [bisection] [header 2]]] offset_mv]
-        list [expr {abs($ramps) > 1}] [near $ramps $halves 0.5]
-    } -result {1 1}
+        puts "comparator sample 2, ss_m40: bench $bench mV, ramp $ramp mV, bisection $halves mV"
+        list [expr {abs($bench) > 1}] [near $ramp $halves 0.5] [near $bench $ramp 0.5] [near $bench $halves 0.5]
+    } -result {1 1 1 1}
 
     case planted-inp {a 10 mV source in series with inp reads back as +10 mV} -body {
         set base [dict get [figures [simulate [bench] [header]]] offset_mv]
@@ -172,6 +178,7 @@ namespace eval comparator {
         set trip [dict get $found trip_hi_mv]
         set predicted [expr {62.5 * [ratio [header] [expr {$trip / 1e3}] 62.5e-3 0.91]}]
         set departure [expr {$trip - 62.5}]
+        puts [format "comparator c_hi trip point, ss_m40, threshold pair at 0.91 V: %.3f mV, from the gm ratio %.3f mV" $trip $predicted]
         list [expr {$departure > 0}] [near $predicted $trip [expr {0.2 * abs($departure)}]]
     } -result {1 1}
 
@@ -185,10 +192,10 @@ namespace eval comparator {
         expr {[dict get $found trip_departure_mv] > 5}
     } -result 1
 
-    case range-wrong {a -0.9 V source in series with inp turns the six decisions at the lower range end} -body {
+    case range-wrong {a -0.9 V source in series with inp turns the three decisions at the lower range end} -body {
         set output [simulate [plant [bench] inp -0.9] [header]]
         list [regexp -line {^comparator: no trip point} $output] [dict get [figures $output] wrong_decisions]
-    } -result {1 6}
+    } -result {1 3}
 
     case statistics-orders {least and greatest are found whichever order the samples come in} -body {
         set forward [samples::statistics {{1 -2.0} {2 0.5} {3 4.0}}]
