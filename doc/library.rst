@@ -70,6 +70,8 @@ Leaf cells
      - a via1, via2 or via3 with its metal ends
    * - ``wire NET Y PINS``
      - metal4 risers from each pin, metal2 or metal3, to a metal3 trunk at height Y; refuses a riser that comes within the metal4 spacing of another net's riser, a trunk that comes within the metal3 spacing of another net's trunk, and a trunk through a placed part
+   * - ``pick INSTANCE NET ...``, ``width PART``, ``height PART``
+     - the pins of a placed part on any of the nets named, as ``wire`` takes them, and the size of a part's box; ``pick`` refuses a net that the part has no pin on
    * - ``mimunit X Y SIDE``
      - one MiM unit, a square capm of side SIDE with its lower left corner at X Y on a metal3 plate, contacted over its whole area by mimcc to a metal4 patch; refuses SIDE under the kit's minimum and off the 5 nm grid
 
@@ -483,7 +485,7 @@ Cells
      - the OTA's PMOS input pair, 8 fingers of 5/1 per device, in its own n-well tied to the common source by the n-tap ring
      - ``da db ga gb s vdd``
    * - ``diffpair_n_w5l1x8``
-     - an NMOS pair of the same structure in a p-tap ring on ``vss``
+     - an NMOS pair of the same structure in a p-tap ring on ``vss``, the comparator's signal and reference pairs
      - ``da db ga gb s vss``
    * - ``pnparray_w3p4_3x3``
      - the sensor's 3 x 3 array of ``pnp_05v5_W3p40L3p40`` units, four QA, four QB and a dummy with its emitter on the base

@@ -1,20 +1,6 @@
-proc width {part} {return [expr {[lindex [dict get $part box] 2] - [lindex [dict get $part box] 0]}]}
-proc tall {part} {return [expr {[lindex [dict get $part box] 3] - [lindex [dict get $part box] 1]}]}
-
-proc pick {instance net} {
-    set found {}
-    foreach pin [dict get $instance pins] {
-        if {[lindex $pin 0] eq $net} {lappend found $pin}
-    }
-    if {[llength $found] == 0} {
-        error "no pin $net on the instance at [dict get $instance box]"
-    }
-    return $found
-}
-
 # pin farthest to one side
 proc outer {instance net side} {
-    set sorted [lsort -real -index 2 [pick $instance $net]]
+    set sorted [lsort -real -index 2 [thetra::pick $instance $net]]
     return [lindex $sorted [expr {$side eq "left" ? 0 : "end"}]]
 }
 
@@ -54,7 +40,7 @@ proc sides {cell part edge y} {
 # a part on both sides, box edges facing the axis
 proc beside {cell part edge y} {
     return [dict create \
-        a [thetra::place $cell [expr {-$edge - [width $part]}] $y] \
+        a [thetra::place $cell [expr {-$edge - [thetra::width $part]}] $y] \
         b [thetra::place $cell $edge $y h]]
 }
 
@@ -102,9 +88,9 @@ thetra::build comparator {
     # by which the pair's own tracks couple its db more than its da to the
     # source.
     set y 0
-    set S [thetra::place diffpair_n_w5l1x8 [expr {-$gap / 2.0 - [width $pair]}] $y]
+    set S [thetra::place diffpair_n_w5l1x8 [expr {-$gap / 2.0 - [thetra::width $pair]}] $y]
     set R [thetra::place diffpair_n_w5l1x8 [expr {$gap / 2.0}] $y h]
-    set y [expr {$y + [tall $pair]}]
+    set y [expr {$y + [thetra::height $pair]}]
     set level(drain) [levels $y $channel(drain)]
     set y [expr {$y + [height $channel(drain)]}]
 
@@ -112,14 +98,14 @@ thetra::build comparator {
     set edge 2.2
     set N [sides bank_n_w2l0p5x2_w1l0p5x3 $nmos $edge $y]
     set T [beside bank_n_w5l0p5x8 $tail [expr {[lindex [dict get $N b box] 2] + $gap}] $y]
-    set y [expr {$y + max([tall $nmos], [tall $tail])}]
+    set y [expr {$y + max([thetra::height $nmos], [thetra::height $tail])}]
     set level(latch) [levels $y $channel(latch)]
     set y [expr {$y + [height $channel(latch)]}]
 
     # row of pmos banks and tail resets
     set P [sides bank_p_w2l0p5x2_w1l0p5x2_w1l0p5x3 $pmos $edge $y]
     set C [beside bank_p_w1l0p5x1 $reset [expr {[lindex [dict get $P b box] 2] + $gap}] $y]
-    set y [expr {$y + max([tall $pmos], [tall $reset])}]
+    set y [expr {$y + max([thetra::height $pmos], [thetra::height $reset])}]
     set level(top) [levels $y $channel(top)]
 
     # drains
@@ -130,7 +116,7 @@ thetra::build comparator {
     set ends {}
     foreach side {a b} net {da db} instance [list $S $R] end {left right} {
         dict set ends $net [thetra::wire $net [dict get $level(drain) da] [concat \
-            [list [outer $instance da $end]] [pick [dict get $N $side] da] [pick [dict get $P $side] da]]]
+            [list [outer $instance da $end]] [thetra::pick [dict get $N $side] da] [thetra::pick [dict get $P $side] da]]]
     }
     set inner [expr {$gap / 2.0}]
     set low [dict get $level(drain) da]
@@ -155,29 +141,29 @@ thetra::build comparator {
     foreach net {la lb} {
         set there [dict get $other $net]
         dict set ends $net [thetra::wire $net [dict get $level(latch) $net] [concat \
-            [pick [dict get $N a] $net] [pick [dict get $P a] $net] \
-            [pick [dict get $N b] $there] [pick [dict get $P b] $there]]]
+            [thetra::pick [dict get $N a] $net] [thetra::pick [dict get $P a] $net] \
+            [thetra::pick [dict get $N b] $there] [thetra::pick [dict get $P b] $there]]]
     }
 
     # buffer and set-reset outputs
     foreach side {a b} net {ia ib} {
         dict set ends $net [thetra::wire $net [dict get $level(latch) la] [concat \
-            [pick [dict get $N $side] ia] [pick [dict get $P $side] ia]]]
+            [thetra::pick [dict get $N $side] ia] [thetra::pick [dict get $P $side] ia]]]
     }
     foreach net {outn outp} {
         set there [dict get $other $net]
         dict set ends $net [thetra::wire $net [dict get $level(top) $net] [concat \
-            [pick [dict get $N a] $net] [pick [dict get $P a] $net] \
-            [pick [dict get $N b] $there] [pick [dict get $P b] $there]]]
+            [thetra::pick [dict get $N a] $net] [thetra::pick [dict get $P a] $net] \
+            [thetra::pick [dict get $N b] $there] [thetra::pick [dict get $P b] $there]]]
     }
 
     # tail and latch
     dict set ends tail [thetra::wire tail [dict get $level(drain) tail] [concat \
         [list [outer $S s left] [outer $R s right]] \
-        [pick [dict get $T a] tail] [pick [dict get $T b] tail] [pick [dict get $C a] tail] [pick [dict get $C b] tail]]]
+        [thetra::pick [dict get $T a] tail] [thetra::pick [dict get $T b] tail] [thetra::pick [dict get $C a] tail] [thetra::pick [dict get $C b] tail]]]
     dict set ends latch [thetra::wire latch [dict get $level(top) latch] [concat \
-        [pick [dict get $T a] latch] [pick [dict get $T b] latch] [pick [dict get $C a] latch] [pick [dict get $C b] latch] \
-        [pick [dict get $P a] latch] [pick [dict get $P b] latch]]]
+        [thetra::pick [dict get $T a] latch] [thetra::pick [dict get $T b] latch] [thetra::pick [dict get $C a] latch] [thetra::pick [dict get $C b] latch] \
+        [thetra::pick [dict get $P a] latch] [thetra::pick [dict get $P b] latch]]]
 
     # supplies and shields
     # A riser that passes a trunk of its own net on the way to a higher one
@@ -185,11 +171,11 @@ thetra::build comparator {
     thetra::wire vss [dict get $level(drain) below] [list [outer $S vss left] [outer $R vss right]]
     dict set ends vss [thetra::wire vss [dict get $level(drain) vss] [concat \
         [list [outer $S vss left] [outer $R vss right]] \
-        [pick [dict get $T a] vss] [pick [dict get $T b] vss] [pick [dict get $N a] vss] [pick [dict get $N b] vss]]]
+        [thetra::pick [dict get $T a] vss] [thetra::pick [dict get $T b] vss] [thetra::pick [dict get $N a] vss] [thetra::pick [dict get $N b] vss]]]
     foreach y [list [dict get $level(latch) below] [dict get $level(latch) above]] {
-        thetra::wire vss $y [concat [pick [dict get $N a] vss] [pick [dict get $N b] vss]]
+        thetra::wire vss $y [concat [thetra::pick [dict get $N a] vss] [thetra::pick [dict get $N b] vss]]
     }
-    set feeds [concat [pick [dict get $P a] vdd] [pick [dict get $P b] vdd] [pick [dict get $C a] vdd] [pick [dict get $C b] vdd]]
+    set feeds [concat [thetra::pick [dict get $P a] vdd] [thetra::pick [dict get $P b] vdd] [thetra::pick [dict get $C a] vdd] [thetra::pick [dict get $C b] vdd]]
     dict set ends vdd [thetra::wire vdd [dict get $level(top) vdd] $feeds]
     thetra::wire vdd [dict get $level(top) above] $feeds
 
@@ -203,7 +189,7 @@ thetra::build comparator {
     # ports
     # The inputs are labelled on the gate straps of the pairs.
     foreach {net instance gate} [list inp $S ga inn $S gb refp $R ga refn $R gb] {
-        thetra::pin $net m3 {*}[lrange [lindex [pick $instance $gate] 0] 2 5]
+        thetra::pin $net m3 {*}[lrange [lindex [thetra::pick $instance $gate] 0] 2 5]
     }
     foreach {net row} {latch top outp top outn top vdd top vss drain} {
         set y [dict get $level($row) $net]

@@ -174,12 +174,10 @@ thetra::build ota {
         }
         return $result
     }
-    proc width {part} {return [expr {[lindex [dict get $part box] 2] - [lindex [dict get $part box] 0]}]}
-    proc tall {part} {return [expr {[lindex [dict get $part box] 3] - [lindex [dict get $part box] 1]}]}
     proc gather {net instances} {
         set found {}
         foreach instance $instances {
-            lappend found {*}[pick $instance $net]
+            lappend found {*}[thetra::pick $instance $net]
         }
         return $found
     }
@@ -190,16 +188,6 @@ thetra::build ota {
         set joint [list $net m3 $x $low $x $low]
         return [list [thetra::wire $net $low [concat [gather $net $lower] [list $joint]]] \
                      [thetra::wire $net $high [concat [list $joint] [gather $net $upper]]]]
-    }
-    proc pick {instance args} {
-        set found {}
-        foreach pin [dict get $instance pins] {
-            if {[lindex $pin 0] in $args} {lappend found $pin}
-        }
-        if {[llength $found] == 0} {
-            error "no pin [join $args { or }] on the instance at [dict get $instance box]"
-        }
-        return $found
     }
 
     # a column of banks on both sides, rings' inner edges at edge from the axis
@@ -228,8 +216,8 @@ thetra::build ota {
 
     # row of sinks
     set y 0
-    set S [thetra::place bank_n_w5l20u4_1x1x2x2x11x11 [expr {-[width $sinks] / 2.0}] $y]
-    set y [expr {$y + [tall $sinks]}]
+    set S [thetra::place bank_n_w5l20u4_1x1x2x2x11x11 [expr {-[thetra::width $sinks] / 2.0}] $y]
+    set y [expr {$y + [thetra::height $sinks]}]
     set level(1) [levels $y $channel(1)]
     set y [expr {$y + [height $channel(1)]}]
 
@@ -237,46 +225,46 @@ thetra::build ota {
     # Parts stacked in one column have their rings' inner edges in line, so
     # their inner straps share columns net for net.
     set row2 $y
-    set P [thetra::place diffpair_p_w[size XPA w]l[size XPA l]x[size XPA fingers] [expr {-[width $pairpart] / 2.0}] $y]
-    set upper [expr {$y + [tall $boostnn] + [height $channel(booster)]}]
-    set levelbn [levels [expr {$y + [tall $boostnn]}] $channel(booster)]
-    set edge [expr {[width $pairpart] / 2.0 + $gap}]
+    set P [thetra::place diffpair_p_w[size XPA w]l[size XPA l]x[size XPA fingers] [expr {-[thetra::width $pairpart] / 2.0}] $y]
+    set upper [expr {$y + [thetra::height $boostnn] + [height $channel(booster)]}]
+    set levelbn [levels [expr {$y + [thetra::height $boostnn]}] $channel(booster)]
+    set edge [expr {[thetra::width $pairpart] / 2.0 + $gap}]
     set edge [column NC bank_n_w5l0p5x2 [list $ncascode] $edge [list $y]]
     set edge [column {BNN BNP} {bank_n_boostn bank_p_boostn} [list $boostnn $boostnp] $edge [list $y $upper]]
     column BNR bank_p_boostn_pair [list $boostnpair] $edge [list $upper]
-    set y [expr {max($y + [tall $pairpart], $upper + max([tall $boostnp], [tall $boostnpair]))}]
+    set y [expr {max($y + [thetra::height $pairpart], $upper + max([thetra::height $boostnp], [thetra::height $boostnpair]))}]
     set level(2) [levels $y $channel(2)]
     set y [expr {$y + [height $channel(2)]}]
 
     # row of the sources, pmos cascodes and their boosters
     set row3 $y
-    set U [thetra::place bank_p_w5l4_1x4x4x18 [expr {-[width $sources] / 2.0}] $y]
-    set upper [expr {$y + [tall $boostpn] + [height $channel(booster)]}]
-    set levelbp [levels [expr {$y + [tall $boostpn]}] $channel(booster)]
-    set edge [expr {[width $sources] / 2.0 + $gap}]
+    set U [thetra::place bank_p_w5l4_1x4x4x18 [expr {-[thetra::width $sources] / 2.0}] $y]
+    set upper [expr {$y + [thetra::height $boostpn] + [height $channel(booster)]}]
+    set levelbp [levels [expr {$y + [thetra::height $boostpn]}] $channel(booster)]
+    set edge [expr {[thetra::width $sources] / 2.0 + $gap}]
     set edge [column PC bank_p_w5l0p5x6 [list $pcascode] $edge [list $y]]
     column {BPN BPP} {bank_n_boostp bank_p_boostp} [list $boostpn $boostpp] $edge [list $y $upper]
-    set y [expr {max($y + [tall $sources], $upper + [tall $boostpp])}]
+    set y [expr {max($y + [thetra::height $sources], $upper + [thetra::height $boostpp])}]
     set level(3) [levels $y $channel(3)]
     set y [expr {$y + [height $channel(3)]}]
 
     # row of the bias
-    set total [expr {[width $biasn] + [width $biasp] + [width $follower] + 2 * $gap}]
+    set total [expr {[thetra::width $biasn] + [thetra::width $biasp] + [thetra::width $follower] + 2 * $gap}]
     set x [expr {-$total / 2.0}]
     set BN [thetra::place bank_n_bias $x $y]
-    set x [expr {$x + [width $biasn] + $gap}]
+    set x [expr {$x + [thetra::width $biasn] + $gap}]
     set BP [thetra::place bank_p_bias $x $y]
-    set x [expr {$x + [width $biasp] + $gap}]
+    set x [expr {$x + [thetra::width $biasp] + $gap}]
     set RF [thetra::place bank_p_refp $x $y]
 
     # booster wiring inside each side
     foreach side {a b} {
         foreach net {fr fi dr} {
-            thetra::wire $side.b$net [dict get $levelbn $net] [concat [pick $BNN($side) $net] [pick [expr {$net eq "dr" ? $BNP($side) : $BNR($side)}] $net]]
+            thetra::wire $side.b$net [dict get $levelbn $net] [concat [thetra::pick $BNN($side) $net] [thetra::pick [expr {$net eq "dr" ? $BNP($side) : $BNR($side)}] $net]]
         }
-        thetra::wire $side.bt [dict get $levelbn t] [concat [pick $BNP($side) t] [pick $BNR($side) t]]
+        thetra::wire $side.bt [dict get $levelbn t] [concat [thetra::pick $BNP($side) t] [thetra::pick $BNR($side) t]]
         foreach net {fr fi dr} {
-            thetra::wire $side.p$net [dict get $levelbp $net] [concat [pick $BPN($side) $net] [pick $BPP($side) $net]]
+            thetra::wire $side.p$net [dict get $levelbp $net] [concat [thetra::pick $BPN($side) $net] [thetra::pick $BPP($side) $net]]
         }
     }
 
@@ -284,29 +272,29 @@ thetra::build ota {
     set ends {}
     foreach side {a b} drain {da db} folding {xa xb} gate {gna gnb} upper {ya yb} pgate {gpa gpb} out {outn outp} input {inp inn} pairgate {ga gb} {
         set inner [expr {$side eq "a" ? "left" : "right"}]
-        set drainpins [pick $P $drain]
+        set drainpins [thetra::pick $P $drain]
         set drainpin [lindex [lsort -real -index 2 $drainpins] [expr {$side eq "a" ? 0 : "end"}]]
-        dict set ends $folding [thetra::wire $folding [dict get $level(1) $folding] [concat [pick $S $folding] [list $drainpin] [pick $NC($side) s] [pick $BNR($side) in]]]
-        dict set ends $gate [thetra::wire $gate [dict get $level(1) $gate] [concat [pick $NC($side) g] [pick $BNN($side) out] [pick $BNP($side) out]]]
-        dict set ends $out [thetra::wire $out [dict get $level(2) $out] [concat [pick $NC($side) d] [pick $PC($side) d]]]
-        dict set ends $upper [thetra::wire $upper [dict get $level(3) $upper] [concat [pick $U $upper] [pick $PC($side) s] [pick $BPN($side) in]]]
-        dict set ends $pgate [thetra::wire $pgate [dict get $level(3) $pgate] [concat [pick $PC($side) g] [pick $BPN($side) out] [pick $BPP($side) out]]]
-        dict set ends $input [thetra::wire $input [dict get $level(2) $input] [pick $P $pairgate]]
+        dict set ends $folding [thetra::wire $folding [dict get $level(1) $folding] [concat [thetra::pick $S $folding] [list $drainpin] [thetra::pick $NC($side) s] [thetra::pick $BNR($side) in]]]
+        dict set ends $gate [thetra::wire $gate [dict get $level(1) $gate] [concat [thetra::pick $NC($side) g] [thetra::pick $BNN($side) out] [thetra::pick $BNP($side) out]]]
+        dict set ends $out [thetra::wire $out [dict get $level(2) $out] [concat [thetra::pick $NC($side) d] [thetra::pick $PC($side) d]]]
+        dict set ends $upper [thetra::wire $upper [dict get $level(3) $upper] [concat [thetra::pick $U $upper] [thetra::pick $PC($side) s] [thetra::pick $BPN($side) in]]]
+        dict set ends $pgate [thetra::wire $pgate [dict get $level(3) $pgate] [concat [thetra::pick $PC($side) g] [thetra::pick $BPN($side) out] [thetra::pick $BPP($side) out]]]
+        dict set ends $input [thetra::wire $input [dict get $level(2) $input] [thetra::pick $P $pairgate]]
     }
-    dict set ends s [thetra::wire s [dict get $level(2) s] [concat [pick $U s] [lrange [lsort -real -index 2 [pick $P s]] end end]]]
-    dict set ends ibias [thetra::wire ibias [dict get $level(1) ibias] [pick $S ibias]]
-    dict set ends cmc [thetra::wire cmc [dict get $level(1) cmc] [pick $S cmc]]
+    dict set ends s [thetra::wire s [dict get $level(2) s] [concat [thetra::pick $U s] [lrange [lsort -real -index 2 [thetra::pick $P s]] end end]]]
+    dict set ends ibias [thetra::wire ibias [dict get $level(1) ibias] [thetra::pick $S ibias]]
+    dict set ends cmc [thetra::wire cmc [dict get $level(1) cmc] [thetra::pick $S cmc]]
 
     # bias nets
     set boostn [list $BNN(a) $BNN(b)]
-    dict set ends vbp [thetra::wire vbp [dict get $level(2) vbp] [concat [pick $S vbp] [pick $U vbp] [pick $BP vbp] \
-        [pick $BNP(a) vbp] [pick $BNP(b) vbp] [pick $BPP(a) vbp] [pick $BPP(b) vbp]]]
-    dict set ends vbn [thetra::wire vbn [dict get $level(2) vbn] [concat [pick $BN vbn] [pick $BP vbn] \
-        [pick $BNN(a) vbn] [pick $BNN(b) vbn] [pick $BPN(a) vbn] [pick $BPN(b) vbn]]]
-    dict set ends rn [thetra::wire rn [dict get $level(2) rn] [concat [pick $BN rn] [pick $BP rn] [pick $BNN(a) vcn] [pick $BNN(b) vcn]]]
-    dict set ends refn [thetra::wire refn [dict get $level(2) refn] [concat [pick $BN refn] [pick $BNR(a) ref] [pick $BNR(b) ref]]]
-    dict set ends refp [thetra::wire refp [dict get $level(3) refp] [concat [pick $BP refp] [pick $RF refp] [pick $BPN(a) ref] [pick $BPN(b) ref]]]
-    dict set ends rp [thetra::wire rp [dict get $level(3) rp] [concat [pick $BN rp] [pick $BP rp] [pick $RF rp] [pick $BPP(a) vcp] [pick $BPP(b) vcp]]]
+    dict set ends vbp [thetra::wire vbp [dict get $level(2) vbp] [concat [thetra::pick $S vbp] [thetra::pick $U vbp] [thetra::pick $BP vbp] \
+        [thetra::pick $BNP(a) vbp] [thetra::pick $BNP(b) vbp] [thetra::pick $BPP(a) vbp] [thetra::pick $BPP(b) vbp]]]
+    dict set ends vbn [thetra::wire vbn [dict get $level(2) vbn] [concat [thetra::pick $BN vbn] [thetra::pick $BP vbn] \
+        [thetra::pick $BNN(a) vbn] [thetra::pick $BNN(b) vbn] [thetra::pick $BPN(a) vbn] [thetra::pick $BPN(b) vbn]]]
+    dict set ends rn [thetra::wire rn [dict get $level(2) rn] [concat [thetra::pick $BN rn] [thetra::pick $BP rn] [thetra::pick $BNN(a) vcn] [thetra::pick $BNN(b) vcn]]]
+    dict set ends refn [thetra::wire refn [dict get $level(2) refn] [concat [thetra::pick $BN refn] [thetra::pick $BNR(a) ref] [thetra::pick $BNR(b) ref]]]
+    dict set ends refp [thetra::wire refp [dict get $level(3) refp] [concat [thetra::pick $BP refp] [thetra::pick $RF refp] [thetra::pick $BPN(a) ref] [thetra::pick $BPN(b) ref]]]
+    dict set ends rp [thetra::wire rp [dict get $level(3) rp] [concat [thetra::pick $BN rp] [thetra::pick $BP rp] [thetra::pick $RF rp] [thetra::pick $BPP(a) vcp] [thetra::pick $BPP(b) vcp]]]
 
     # supplies
     # Each supply has a trunk in two channels, joined by a riser beyond the

@@ -93,3 +93,25 @@ proc thetra::place {name x y {orientation ""}} {
     lappend blocks [list $name {*}$box]
     return [dict create box $box pins $placed]
 }
+
+# the pins of a placed part on any of the nets named
+proc thetra::pick {instance args} {
+    set found {}
+    foreach pin [dict get $instance pins] {
+        if {[lindex $pin 0] in $args} {lappend found $pin}
+    }
+    if {[llength $found] == 0} {
+        error "no pin [join $args { or }] on the instance at [dict get $instance box]"
+    }
+    return $found
+}
+
+# width and height of a built or placed part
+proc thetra::width {part} {
+    lassign [dict get $part box] x1 y1 x2 y2
+    return [expr {$x2 - $x1}]
+}
+proc thetra::height {part} {
+    lassign [dict get $part box] x1 y1 x2 y2
+    return [expr {$y2 - $y1}]
+}

@@ -170,5 +170,19 @@ namespace eval primitives {
         }] code output
         regexp -inline {ERROR[^\n]*} $output
     } -result {{ERROR: trunk of b at 5.3 um meets the trunk of a}}
+
+    case pick-nets {the pins of a placed part on any of the nets named, in their order} -body {
+        set placed {box {0 0 10 4} pins {{da m2 0 1 0.6 1.3} {db m2 0 2 0.6 2.3} {da m2 9.4 1 10 1.3}}}
+        list [llength [thetra::pick $placed da]] [lmap pin [thetra::pick $placed db da] {lindex $pin 0}]
+    } -result {2 {da db da}}
+
+    case pick-none {a net that the part has no pin on is refused} -body {
+        thetra::pick {box {0 0 10 4} pins {{da m2 0 1 0.6 1.3}}} tail
+    } -returnCodes error -result {no pin tail on the instance at 0 0 10 4}
+
+    case part-size {width and height come from the part's box, also off the origin} -body {
+        set placed {box {-3.5 2 7.25 10.5} pins {}}
+        list [thetra::width $placed] [thetra::height $placed]
+    } -result {10.75 8.5}
 }
 namespace delete primitives
