@@ -1,7 +1,7 @@
 Design review
 =============
 
-This document lists the faults found in the plan of the converter and the sensor front end, *Thetra architecture*, with the failing case, the severity, the fix and the test or run that covers each of them. The converter core, the comparators, the sensor front end, their benches and the behavioural loop are not built yet, and the OTA exists as a schematic only. Every test named here that does not exist yet stands as a ``brief:`` row of ``signoff/pending``.
+This document lists the faults found in the plan of the converter and the sensor front end, *Thetra architecture*, with the failing case, the severity, the fix and the test or run that covers each of them. The OTA and the comparator are built and laid out. The converter core, the CMFB, the sensor front end, their benches and the behavioural loop are not built yet. Every test named here that does not exist yet stands as a ``brief:`` row of ``signoff/pending``.
 
 Findings of the first review
 ----------------------------
@@ -165,7 +165,7 @@ The arithmetic above was checked for this document. Nothing was simulated, becau
 
 * The OTA offset is measured over mismatch. The bench ``ota_offset`` and its own row exist, and the schematic reads -2.11 mV to 1.66 mV (mean and 3 sigma of 40 samples at tt_27).
 * The ``dnl`` loop runs with the 3-sigma OTA offset in both signs, together with random capacitor mismatch (``brief:case:dnl_ota_offset``).
-* The design targets for the OTA and comparator offsets are lowered until their sum fits the redundancy, in ``design/ota.tcl`` and in the comparator design.
+* The design targets for the OTA and comparator offsets are lowered until their sum fits the redundancy. The OTA's target is 5 mV (3 sigma), and the comparator's threshold target is ±15 mV about ±62.5 mV, its 3-sigma offset plus its trip-point error. The comparator reads mean ± 3 sigma from -4.665 mV to 4.685 mV over 40 samples at tt_m40 and trip points within 3.51 mV of ±62.5 mV on its extracted cell (see *Comparator*).
 
 PNP saturation-current mismatch
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -242,3 +242,25 @@ The five findings come from *Design review of the plan*, section Third review. T
      - The headroom table of ``design/ota.tcl`` at 15 corners, which leaves the NMOS cascode at least 86 mV over its saturation voltage at a 0.5 V output.
 
 The reviewer's other figures were checked against the schematic. The rising output slews on its 4 µA branch, the tail keeps 276 mV or more over its saturation voltage at every corner, and the loop crosses unity near 2 to 3 MHz with a phase margin of 88 degrees and 37 dB of gain margin. The sizing puts the folding-node pole near 100 MHz, and with the short upper devices of the sinks the loop-gain sweeps at sf_m40 and ss_125 fall smoothly from the crossover to the phase crossing near 80 MHz.
+
+Finding 22 of the fourth review
+-------------------------------
+
+The fourth review, *Design review of the plan*, section Fourth review, concerns the core. Its finding 22 is the comparator's, and it is covered now. The other findings of that review wait for the core.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 14 28 7 26 22
+
+   * - #
+     - Fault
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 22
+     - Comparator trip points move with the threshold common mode.
+     - A four-input latch weighs its pairs by gm. With the threshold pair 0.1 V above the signal pair's 0.9 V, the trip points reach ±78 to ±94 mV by the reviewer's estimate, which uses up the RSD margin, and the offset ramp at zero threshold difference cannot see it.
+     - serious
+     - The threshold pair sits at ``vcm`` within 10 mV. The comparator keeps its input devices in strong inversion with a tail of 16 fingers, so that 10 mV of common mode moves its trip points by at most 3.51 mV on the extracted cell.
+     - The own row ``comparator_trip``, the trip points of ``c_hi`` and ``c_lo`` with the threshold pair at 0.89 V and 0.91 V at ss_m40, sf_m40 and ff_125, at most 5 mV from ±62.5 mV; the case ``trip-gm-ratio`` of ``tests/comparator.test`` against the pairs' gm ratio; the case ``threshold-high``, where the threshold pair at 1.0 V moves the trip points to ±99.3 mV at ss_m40 on the schematic. The ``dnl`` bench is to take the trip points (``brief:bench:dnl``).
