@@ -52,6 +52,14 @@ proc modelheader {deck} {
     return $text
 }
 
+# a header with one of its lines set to another value
+proc reset {text pattern value} {
+    if {[regsub -all -line "^($pattern)\\S+\[ \t\]*\$" $text "\\1$value" text] != 1} {
+        error "no single line $pattern to change"
+    }
+    return $text
+}
+
 # a netlist with some of its .param lines set to other values
 proc retune {text changes} {
     dict for {name value} $changes {

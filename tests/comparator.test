@@ -6,14 +6,6 @@ namespace eval comparator {
     variable run [file join $route spec tgate_ron ss_m40]
     variable ports {inp inn refp refn latch outp outn vdd vss}
 
-    # a header with one of its lines set to another value
-    proc reset {text pattern value} {
-        if {[regsub -all -line "^($pattern)\\S+\[ \t\]*\$" $text "\\1$value" text] != 1} {
-            error "no single line $pattern to change"
-        }
-        return $text
-    }
-
     # the ss_m40 model header of the switch route, or a mismatch sample of it
     proc header {{seed 0}} {
         variable run

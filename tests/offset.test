@@ -4,14 +4,6 @@ namespace eval offset {
     variable route [file join $::root build signoff thetra.sim.tgate_ron]
     variable run [file join $route spec tgate_ron ss_m40]
 
-    # a header with one of its lines set to another value
-    proc reset {text pattern value} {
-        if {[regsub -all -line "^($pattern)\\S+\[ \t\]*\$" $text "\\1$value" text] != 1} {
-            error "no single line $pattern to change"
-        }
-        return $text
-    }
-
     # The planted source is a deliberate test bug. Its positive end faces the
     # summing node, so it reads as an offset of its own sign at inp.
     proc plant {text pin volts} {
