@@ -1,7 +1,7 @@
 Comparator
 ==========
 
-The cell ``comparator`` takes the converter's decisions. It is a four-input dynamic latch that compares the signal difference ``inp`` - ``inn`` with the reference difference ``refp`` - ``refn`` on the rising edge of ``latch``, and a set-reset stage holds the decision until the next one. The core uses three instances of it: ``c_inc`` with both reference inputs at ``vcm``, and ``c_hi`` and ``c_lo`` with the threshold pair ``vthp``/``vthn`` at ±62.5 mV about ``vcm``, ``c_lo`` with the OTA outputs swapped. Its schematic is ``spice/comparator.spice`` and its layout ``layout/comparator.tcl``. Between decisions it draws leakage only. On the extracted layout its offset is 1.56 mV (1 sigma), its trip points lie within 3.51 mV of ±62.5 mV with the threshold pair 10 mV off ``vcm``, and it decides 1 mV of overdrive within 5.01 ns at every corner.
+The cell ``comparator`` takes the converter's decisions. It is a four-input dynamic latch that compares the signal difference ``inp`` - ``inn`` with the reference difference ``refp`` - ``refn`` on the rising edge of ``latch``, and a set-reset stage holds the decision until the next one. The core uses three instances of it, ``c_inc`` with both reference inputs at ``vcm``, and ``c_hi`` and ``c_lo`` with the threshold pair ``vthp``/``vthn`` at ±62.5 mV about ``vcm``, ``c_lo`` with the OTA outputs swapped. Its schematic is ``spice/comparator.spice`` and its layout ``layout/comparator.tcl``. Between decisions it draws leakage only. On the extracted layout its offset is 1.56 mV (1 sigma), its trip points lie within 3.51 mV of ±62.5 mV with the threshold pair 10 mV off ``vcm``, and it decides 1 mV of overdrive within 5.01 ns at every corner.
 
 Design
 ------
@@ -74,7 +74,7 @@ Every device is written as fingers with ``nf=1``, ``m`` the finger count and ``m
      - 1/0.5
      - 1 each
 
-Each input device has 40 um² of gate. The input pairs set most of the offset, since each side's differential current comes from both pairs. A scratch schematic with 10 um² per input device read a sigma of 3.44 mV over 24 samples, and 40 um² reads 1.56 mV on the extracted cell. Every logic device and every reset is 0.5 um long. The kit's short pfet leaks: with the output stage at 0.15 um a scratch run drew 0.68 uA at ff_125 against 0.24 uA at 0.5 um, and the resets at 0.15 um cannot be drawn beside the bank's end dummies. The latch devices stay small, because their gate and drain capacitance is switched at every decision.
+Each input device has 40 um² of gate. The input pairs set most of the offset, since each side's differential current comes from both pairs. A scratch schematic with 10 um² per input device read a sigma of 3.44 mV over 24 samples, and 40 um² reads 1.56 mV on the extracted cell. Every logic device and every reset is 0.5 um long. The kit's short pfet leaks, and with the output stage at 0.15 um a scratch run drew 0.68 uA at ff_125 against 0.24 uA at 0.5 um, and the resets at 0.15 um cannot be drawn beside the bank's end dummies. The latch devices stay small, because their gate and drain capacitance is switched at every decision.
 
 Trip points and the threshold common mode
 ------------------------------------------
@@ -149,9 +149,9 @@ Bench
 
 ``benches/comparator.sp`` instantiates the cell by its ports, ``xdut inp inn refp refn latch outp outn vdd vss comparator``, supplies it from ``{vdd}`` and strobes it with a 100 ns period, 50 ns of reset and 50 ns of evaluation, edges of 1 ns. The signal pair sits about ``vcm`` = 0.9 V, and the reference pair about ``refcm``, 0.9 V by default. The output stage starts from ``outp`` low. Every decision is read from ``outp`` 2 ns before the end of its evaluation.
 
-Each trip point is found in two steps. A slow ramp of the signal difference, rising by 10 mV a period over 40 mV either side of the reference difference, gives one decision a period and brackets the trip point within 10 mV. Nine halvings of that bracket follow, each a run of one decision from the reset state, which leaves a bracket of 0.02 mV whose middle is printed. A ramp whose first decision is already positive, or that never turns positive, has no trip point inside it: the bench then says so and prints no trip point, and the run fails.
+Each trip point is found in two steps. A slow ramp of the signal difference, rising by 10 mV a period over 40 mV either side of the reference difference, gives one decision a period and brackets the trip point within 10 mV. Nine halvings of that bracket follow, each a run of one decision from the reset state, which leaves a bracket of 0.02 mV whose middle is printed. A ramp whose first decision is already positive, or that never turns positive, has no trip point inside it. The bench then says so and prints no trip point, and the run fails.
 
-With ``trips`` = 0 the reference difference is 0 and the trip point is the input-referred offset, ``offset_mv``. The bench then takes three more measurements.
+With ``trips`` = 0 the reference difference is 0 and the trip point is the input-referred offset, ``offset_mv``. The bench then takes four more measurements.
 
 * The decision time. The inputs alternate each period between 1 mV below and 1 mV above the trip point just found, so each decision moves an output. ``decision_ns`` is the longer of the two times from the latch edge at 0.9 V to the rising output at 0.9 V.
 * The kickback. The charge that the positive decision kicks back into each input during its evaluation, as the time integral of the current into that input's source, ``kick_inp_fc``, ``kick_inn_fc``, ``kick_refp_fc`` and ``kick_refn_fc``. A negative charge is drawn from the input.
@@ -219,12 +219,12 @@ With ``trips`` = 1 the bench finds the trip points at reference differences of +
      - at most 5 mV
      - ss_m40, sf_m40 and ff_125, each with ``refcm`` at 0.89 V and 0.91 V
 
-The trip row's corners bound the input pairs' overdrive and so their gm ratio: slow NMOS at -40 °C has the highest threshold, and ff_125 the lowest. With a 3-sigma offset of at most 10 mV, a trip point within 5 mV keeps each threshold within the design target of ±15 mV about ±62.5 mV.
+The trip row's corners bound the input pairs' overdrive and so their gm ratio. The slow NMOS at -40 °C has the highest threshold and ff_125 the lowest. With a 3-sigma offset of at most 10 mV, a trip point within 5 mV keeps each threshold within the design target of ±15 mV about ±62.5 mV.
 
 Results
 -------
 
-The figures below come from ``signoff run signoff/thetra.toml`` on the extracted cell, which signoff extracts with its capacitances (the default, ``parasitics = "c"``). The schematic figures come from ``signoff sim signoff/thetra.toml comparator --schematic --samples 0`` with the same bench.
+The figures below come from ``signoff run signoff/thetra.toml`` at commit 99b3a1f on the extracted cell, which signoff extracts with its capacitances (the default, ``parasitics = "c"``). The schematic figures come from ``signoff sim signoff/thetra.toml comparator --schematic --samples 0`` with the same bench.
 
 .. list-table:: Nominal figures on the extracted cell
    :header-rows: 1
@@ -456,7 +456,7 @@ The threshold errors that the converter sees are thus within 4.8 + 3.5 = 8.3 mV 
 Run time
 ~~~~~~~~
 
-The extracted netlist lists each finger as a device of its own, 118 in all against 41 instances in the schematic, so a run on it takes about three times as long. The deck of sample 7 of the ``make mc`` run took 7.4 s of CPU time in each of three runs on this machine, about 14,300 Newton iterations, against 5 s a sample in the plan's CI budget. ``make mc`` took 65 CPU-minutes for its 503 runs, 7.8 s each with eight at once. A first form of the bench, which found each trip point by three ramps of twelve decisions, took 29,000 iterations and 13 s. A run of the trip points at one threshold common mode takes about twice one sample, so the comparator's 61 runs in ``signoff run`` take about 8 CPU-minutes, against 4 in the plan's budget.
+The extracted netlist lists each finger as a device of its own, 118 in all against 41 instances in the schematic, so a run on it takes about three times as long. The deck of sample 7 of the ``make mc`` run took 7.4 s of CPU time in each of three runs on this machine, about 14,300 Newton iterations, against 5 s a sample in the plan's CI budget. ``make mc`` took 65 CPU-minutes for its 503 runs, 7.8 s each with eight at once. A first form of the bench, which found each trip point by three ramps of twelve decisions, took 29,000 iterations and 13 s. A run of the trip points at one threshold common mode takes about twice one sample, so the comparator's 61 runs in ``signoff run`` take about 8 CPU-minutes, against about 4 in the plan's budget. A clean clone's ``.ci/run`` pinned to two cores with ``taskset`` took 19 min 46 s at commit 31e0ec2, with ``signoff``'s specification stage at 702 s against 479 s before the comparator.
 
 Tests
 -----
@@ -483,6 +483,6 @@ Tests
    * - ``range-wrong``
      - a -0.9 V source in series with ``inp`` turns the three decisions at the lower end of the range, and the ramp finds no trip point
    * - ``statistics-*``, ``reading-*``, ``gather-*``
-     - the summary of ``make mc``: least and greatest in both orders, mean, sigma and the 3-sigma bounds against a hand calculation, one sample, a missing or garbled figure, an error line, a missing run log and fewer samples than asked
+     - the summary of ``make mc``, with least and greatest in both orders, mean, sigma and the 3-sigma bounds against a hand calculation, one sample, a missing or garbled figure, an error line, a missing run log and fewer samples than asked
 
-At ss_m40 the trip point with the threshold pair at 0.91 V is 65.752 mV on the schematic, and the gm ratio gives 65.250 mV, 15 % of the departure low. The operating point leaves out the start of each decision, when the tail node falls from ``vdd`` and the input devices pass through weak inversion, where their gm ratio is larger. Scratch operating points of the same kind at sf_m40 and ff_125, on an earlier schematic, gave 20 % and 35 % low, so the case is held at ss_m40, the corner of the row's largest departure.
+At ss_m40 the trip point with the threshold pair at 0.91 V is 65.752 mV on the schematic, and the gm ratio gives 65.250 mV, 15 % of the departure low. The operating point holds the tail on and the common source near ground, while each decision begins with the common source falling from ``vdd``, when the input devices pass through weak inversion and their gm ratio is larger. That start is the likely cause of the shortfall, and it was not simulated apart. Scratch operating points of the same kind at sf_m40 and ff_125, on an earlier schematic, gave 20 % and 35 % low, so the case is held at ss_m40, the corner of the row's largest departure.
