@@ -12,10 +12,10 @@ BLOCKS := ota comparator
 
 export PDK_ROOT
 
-.PHONY: all layout test check-layout signoff mc clean
+.PHONY: all layout seq test check-layout signoff mc clean
 .DELETE_ON_ERROR:
 
-all: layout signoff
+all: layout seq signoff
 
 layout: $(MAGS)
 
@@ -30,6 +30,13 @@ build/mag/comparator.mag: | build/mag/diffpair_n_w5l1x8.mag
 build/mag/%.mag: layout/%.tcl $(LIBRARY)
 	@mkdir -p build/log
 	THETRA_SCRIPT=$< $(MAGIC) lib/batch.tcl </dev/null >build/log/$*.log 2>&1 || { cat build/log/$*.log; exit 1; }
+
+# The generator writes the supply weights after every program's files, so
+# they stand for the whole set.
+seq: build/seq/supply.weights
+
+build/seq/supply.weights: seq/gen.tcl seq/steps.txt seq/groups.txt seq/programs.txt
+	tclsh seq/gen.tcl -out build/seq
 
 # The switch test reads the model header and figure of this run. A failed
 # run is left for the test to report.
@@ -50,7 +57,7 @@ check-layout: $(PRIMITIVES:%=build/mag/%.mag) $(BLOCKS:%=build/mag/%.mag)
 	if [ -f build/check/report ]; then cat build/check/report; else cat build/log/check-layout.log; status=1; fi; \
 	exit $$status
 
-signoff: layout
+signoff: layout seq
 	signoff run $(CONFIG); status=$$?; \
 	cat build/signoff/thetra/spec/table.md; exit $$status
 
