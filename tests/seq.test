@@ -235,7 +235,7 @@ namespace eval sequencing {
         return $rises
     }
 
-    proc steps {values} {
+    proc intervals {values} {
         return [lsort -integer -unique [lmap a [lrange $values 0 end-1] b [lrange $values 1 end] {expr {$b - $a}}]]
     }
 
@@ -264,9 +264,9 @@ namespace eval sequencing {
     case seq-period {conversion cycles start 5.0 us apart, end phase 2 at 4.9 us, and ph1 rises every 5.0 us} -body {
         set folder [generated]
         set cycles [cycles $folder conversion_8_6]
-        list [steps [lmap cycle $cycles {lindex $cycle 2}]] \
+        list [intervals [lmap cycle $cycles {lindex $cycle 2}]] \
             [lsort -unique [lmap cycle $cycles {expr {[lindex $cycle 3] - [lindex $cycle 2]}}]] \
-            [steps [rises [vectors $folder conversion_8_6] ph1]]
+            [intervals [rises [vectors $folder conversion_8_6] ph1]]
     } -result {100 98 100}
 
     case seq-conversion-cycles {the 8-6 conversion takes 268 cycles, and the supply weights count them} -body {
