@@ -343,16 +343,22 @@ proc seq::edges {column cycles lengths} {
     }
 
     # early pins open a tick sooner
+    # A pin that closes in the gap after phase 2 closes a tick into it, after
+    # the CMFB's transfer switches have opened, so that the comparators'
+    # kickback leaves no charge on cmc.
     set lead [expr {$opens eq "early"}]
     set edges {}
     set level 0
     set time 0
+    set slot 0
     foreach state $closed length $lengths {
         if {$state != $level} {
-            lappend edges [expr {$state ? $time : $time - $lead}] $state
+            set delay [expr {$slot % 4 == 3}]
+            lappend edges [expr {$state ? $time + $delay : $time - $lead}] $state
             set level $state
         }
         incr time $length
+        incr slot
     }
     if {$level} {
         lappend edges [expr {$time - $lead}] 0

@@ -329,9 +329,9 @@ namespace eval sequencing {
         set found
     } -result {m {0 1 0} p {1 0 0} m {0 1 0} p {1 0 0} m {0 1 0} p {1 0 0} z {0 0 1} m {0 1 0}}
 
-    case seq-early {early pins open 50 ns before late ones at the end of a phase, and all close at its start} -body {
+    case seq-early {early pins open 50 ns before late ones at the end of a phase, phase pins close at its start and the latch a tick into its gap} -body {
         offsets [generated] supply
-    } -result {{{early rise} {0 50}} {{early fall} {47 97}} {{late rise} {0 50 98}} {{late fall} {48 98 100}}}
+    } -result {{{early rise} {0 50}} {{early fall} {47 97}} {{late rise} {0 50 99}} {{late fall} {48 98 100}}}
 
     case seq-early-c1 {in C1, c1_rst opens at 2.35 us and c1_out at 2.40 us into the cycle} -body {
         set folder [generated]

@@ -19,7 +19,7 @@ meas tran in_between find v(c1_in) at=7.37u
 meas tran in_after find v(c1_in) at=7.45u
 
 * strobe after the first transfer
-meas tran latch_gap find v(latch) at=9.95u
+meas tran latch_gap find v(latch) at=9.97u
 
 * lengthened last transfer
 meas tran sum_before find v(c2_sum) at=20.4u
