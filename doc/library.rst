@@ -41,6 +41,9 @@ Kit rules
    * - ``capm.m3space``
      - capm.11
      - 1.34
+   * - ``m4.widespace``
+     - met4.5b, beside metal4 over 3 um wide
+     - 0.4
    * - ``pnp_05v5_W3p40L3p40.amin``, ``.amax``
      - emitter area window of the device in the extraction section
      - 11.55, 11.57 (um\ :sup:`2`)
@@ -69,11 +72,13 @@ Leaf cells
    * - ``via LEVEL X Y``
      - a via1, via2 or via3 with its metal ends
    * - ``wire NET Y PINS``
-     - metal4 risers from each pin, metal2 or metal3, to a metal3 trunk at height Y; refuses a riser that comes within the metal4 spacing of another net's riser, a trunk that comes within the metal3 spacing of another net's trunk, and a trunk through a placed part
+     - metal4 risers from each pin, metal2, metal3 or metal4, to a metal3 trunk at height Y, a metal4 pin taking its riser without a via3; refuses a pin on another layer, a riser that comes within the metal4 spacing of another net's riser, a trunk that comes within the metal3 spacing of another net's trunk, and a trunk through a placed part
    * - ``pick INSTANCE NET ...``, ``width PART``, ``height PART``
      - the pins of a placed part on any of the nets named, as ``wire`` takes them, and the size of a part's box; ``pick`` refuses a net that the part has no pin on
    * - ``mimunit X Y SIDE``
      - one MiM unit, a square capm of side SIDE with its lower left corner at X Y on a metal3 plate, contacted over its whole area by mimcc to a metal4 patch; refuses SIDE under the kit's minimum and off the 5 nm grid
+   * - ``mimplates X Y SIDE TOP BOTTOM ?COLUMN?``
+     - one MiM unit with a metal3 tab below it, returning the top plate as a metal4 pin on the patch at the unit's top edge and the bottom plate as a metal3 pin at the tab's end, both in COLUMN, the unit's centre by default, as ``wire`` takes them; refuses a column whose riser would leave the patch
 
 A tap strip carries one contact every 12 um or less, not a full row of cuts. Each cut is a node in resistance extraction, and with full rows the OTA's rings gave an extracted netlist of 70,000 resistors, which made each Newton iteration of its benches a hundred times slower than on the schematic or worse. The kit's latch-up rule reaches 15 um from a tap contact, so the sparse contacts still cover every diffusion of the library's rows.
 

@@ -195,6 +195,33 @@ proc thetra::mimunit {x y side} {
     rect mimcc [expr {$x + $inset}] [expr {$y + $inset}] [expr {$x2 - $inset}] [expr {$y2 - $inset}]
 }
 
+# MiM unit with its two plates as pins that thetra::wire takes
+# The top plate is a box on the metal4 patch at the unit's top edge, and
+# the bottom plate the end of a metal3 tab below the unit. The tab is just
+# long enough that a via3 at its end keeps the capm spacing and its metal4
+# the spacing that the kit asks beside metal4 over 3 um wide, as the patch is. Both lie in one column, at the unit's centre
+# unless given.
+proc thetra::mimplates {x y side top bottom {column ""}} {
+    if {$column eq ""} {
+        set column [expr {$x + $side / 2.0}]
+    }
+    set patch [expr {[rule capm.mimcc] - [rule m4.mimcc]}]
+    set wide [expr {max([rule m4.width], [rule via3.width] + 2 * [rule m4.via3])}]
+    set reach [expr {[rule via3.width] / 2.0 + [rule m4.via3]}]
+    if {$column - $wide / 2.0 < $x + $patch - 1e-9 || $column + $wide / 2.0 > $x + $side - $patch + 1e-9} {
+        error "plate column $column um leaves the metal4 patch of the unit from $x to [expr {$x + $side}] um"
+    }
+    mimunit $x $y $side
+    set depth [expr {max([rule capm.via3] + [rule via3.width] / 2.0, [rule m4.widespace] + $reach - $patch)}]
+    set end [expr {$y - ceil($depth / $thetra::grid - 1e-6) * $thetra::grid}]
+    set tab [expr {max([rule m3.width], [rule via3.width] + 2 * [rule m3.via3end])}]
+    rect m3 [expr {$column - $tab / 2.0}] [expr {$end - $tab / 2.0}] [expr {$column + $tab / 2.0}] $y
+    set y2 [expr {$y + $side}]
+    return [list \
+        [list $top m4 [expr {$column - $wide / 2.0}] [expr {$y2 - $patch - $wide}] [expr {$column + $wide / 2.0}] [expr {$y2 - $patch}]] \
+        [list $bottom m3 [expr {$column - $tab / 2.0}] [expr {$end - $tab / 2.0}] [expr {$column + $tab / 2.0}] [expr {$end + $tab / 2.0}]]]
+}
+
 # common-centroid array of MiM units from an assignment table
 # Top plates leave on metal4 into the vertical channel on the unit's outer
 # side and drop by via3 onto metal3 tracks that rise to metal4 buses above

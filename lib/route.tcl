@@ -38,8 +38,10 @@ namespace eval thetra {
 
 # a net's pins joined by metal4 risers to one metal3 trunk at height y
 # A pin is a net, a layer and a box, as thetra::place returns them; metal2
-# pins take a via2 first. Risers of two nets that would touch and trunks that
-# would touch another net's trunk or run through a placed block are refused.
+# pins take a via2 first, and a metal4 pin, such as a MiM top plate, takes
+# its riser without a via3. Risers of two nets that would touch and trunks
+# that would touch another net's trunk or run through a placed block are
+# refused.
 proc thetra::wire {net y pins} {
     variable risers
     variable trunks
@@ -58,12 +60,19 @@ proc thetra::wire {net y pins} {
                 set long [ongrid [expr {[rule m3.area] / $trunkwidth / 2.0 + 0.01}]]
                 rect m3 [expr {$x - $trunkwidth / 2.0}] [expr {$at - $long}] [expr {$x + $trunkwidth / 2.0}] [expr {$at + $long}]
             }
-            m3 {}
-            default {error "pin $name of $net is on $layer, not metal2 or metal3"}
+            m3 - m4 {}
+            default {error "pin $name of $net is on $layer, not metal2, metal3 or metal4"}
         }
         lappend xs $x
-        if {abs($at - $y) < 1e-6} continue
-        via 3 $x $at
+        if {abs($at - $y) < 1e-6} {
+            if {$layer eq "m4"} {
+                via 3 $x $y
+            }
+            continue
+        }
+        if {$layer ne "m4"} {
+            via 3 $x $at
+        }
         set low [expr {min($at, $y) - $reach}]
         set high [expr {max($at, $y) + $reach}]
         set landed 0

@@ -39,7 +39,7 @@ proc thetra::rules::parse {techfile} {
             lappend statements [list message $name {} $message]
             continue
         }
-        if {![regexp {^(width|spacing|surround|overhang|extend|area)\s+(.*)$} $line -> kind rest]} {
+        if {![regexp {^(width|spacing|widespacing|surround|overhang|extend|area)\s+(.*)$} $line -> kind rest]} {
             continue
         }
         if {![regexp {^(.*?)"(.*)"\s*$} $rest -> fields message]} continue
@@ -48,6 +48,7 @@ proc thetra::rules::parse {techfile} {
         switch -- $kind {
             width    {set layers [list [lindex $fields 0]]; set number [lindex $fields 1]}
             area     {set layers [list [lindex $fields 0]]; set number [lindex $fields 1]}
+            widespacing {set layers [list [lindex $fields 0] [lindex $fields 2]]; set number [lindex $fields 3]}
             default  {set layers [lrange $fields 0 1]; set number [lindex $fields 2]}
         }
         if {![string is integer -strict $number]} continue
@@ -218,6 +219,7 @@ proc thetra::rules::load {kit} {
         m4.via3           surround {met4.3 - via3.4}        v3
         m4.width          width    met4.1                   allm4
         m4.space          spacing  met4.2                   allm4
+        m4.widespace      widespacing met4.5b               allm4
         capm.width        width    capm.1                   mimcap
         m3.capm           surround capm.3                   mimcap
         capm.m3space      spacing  capm.11                  metal3

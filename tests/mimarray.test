@@ -1,6 +1,7 @@
 namespace eval mimarray {
     namespace import ::tcltest::*
     package require thetra
+    thetra::rules::load sky130A
 
     variable table [file join $::root layout mimarray_w11_5x8.txt]
 
@@ -180,5 +181,40 @@ namespace eval mimarray {
         lassign [probe 11.0025] code output
         regexp -inline {ERROR: [^\n]*} $output
     } -result {{ERROR: mim unit side 11.0025 is off the 0.005 um grid}}
+
+    # top and bottom nets of each MiM device in a netlist
+    proc plates {file} {
+        if {![file readable $file]} {return "no netlist"}
+        set fd [open $file]
+        set found {}
+        foreach line [split [read $fd] \n] {
+            if {[regexp {^\S+\s+(\S+)\s+(\S+)\s+sky130_fd_pr__cap_mim_m3_1} $line -> top bottom]} {
+                lappend found $top $bottom
+            }
+        }
+        close $fd
+        return $found
+    }
+
+    case plates-column {a plate column that would take the riser off the metal4 patch is refused} -body {
+        thetra::mimplates 0 0 11 top bottom 10.9
+    } -returnCodes error -result {plate column 10.9 um leaves the metal4 patch of the unit from 0 to 11 um}
+
+    case plates-wired {a unit wired from both plates is drawn clean and extracts top over bottom} -body {
+        lassign [magic {
+            thetra::build plates {
+                lassign [thetra::mimplates 0 0 11 top bottom] upper lower
+                thetra::wire top 13 [list $upper]
+                thetra::name top m3 5 12.85 5.6 13.15
+                thetra::wire bottom -2 [list $lower]
+                thetra::name bottom m3 5 -2.15 5.6 -1.85
+            } .
+            puts "DRC [thetra::drccount]"
+            extract all
+            ext2spice lvs
+            ext2spice
+        }] code output folder
+        list $code [regexp {DRC 0} $output] [regexp {ERROR} $output] [plates [file join $folder mag plates.spice]]
+    } -result {0 1 0 {top bottom}}
 }
 namespace delete mimarray

@@ -171,6 +171,10 @@ namespace eval primitives {
         regexp -inline {ERROR[^\n]*} $output
     } -result {{ERROR: trunk of b at 5.3 um meets the trunk of a}}
 
+    case wire-layer {a pin on metal1 is refused} -body {
+        thetra::wire a 5 {{a m1 0 0 0.3 0.3}}
+    } -returnCodes error -result {pin a of a is on m1, not metal2, metal3 or metal4}
+
     case pick-nets {the pins of a placed part on any of the nets named, in their order} -body {
         set placed {box {0 0 10 4} pins {{da m2 0 1 0.6 1.3} {db m2 0 2 0.6 2.3} {da m2 9.4 1 10 1.3}}}
         list [llength [thetra::pick $placed da]] [lmap pin [thetra::pick $placed db da] {lindex $pin 0}]
