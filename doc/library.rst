@@ -112,6 +112,8 @@ Primitives
      - MiM units of side SIDE placed by an assignment table of ROWS x COLUMNS units inside a ring of dummy units, each plate routed to its own port; refuses a table of another size, an odd number of columns, a capacitor off the centre and an n side that is not the mirror image of the p side
    * - ``tgate W L FINGERS``
      - a CMOS transmission gate of FINGERS fingers of W and L per device, with a dummy of FINGERS/2 fingers of the same W and L on its ``b`` side, a p-tap strip below and an n-tap strip above in place of a ring; refuses an odd finger count, a dummy under the kit's minimum width, a length under the kit's minimum and sizes off the 5 nm grid
+   * - ``driver WN WP L``
+     - two inverters of one ``nfet_01v8`` finger of WN and one ``pfet_01v8`` finger of WP, both of length L, in one row pair over a p-tap strip and under an n-tap strip; refuses a width or length under the kit's minimum and sizes off the 5 nm grid
 
 Differential pair
 -----------------
@@ -248,6 +250,47 @@ The figures below come from ``signoff sim signoff/thetra.toml tgate_ron --corner
 ``signoff sim signoff/thetra.toml tgate_ron`` at all 15 corners gives the highest peak at ss_m40, then 5.17 kOhm at sf_m40 and 3.38 kOhm at tt_m40, and at most 4.14 kOhm for the summing-node switch, at ss_125.
 
 ``make test`` runs the bench on the schematic at ss_m40 and checks its 0.95 V figure against two other routes, each within 5 %. One is the slope of the current over 2 mV across the switch, the other is 1/(gds_n + gds_p) from the operating point at zero drain-source voltage. It also checks the peak against the 10 kOhm target. The bench runs only under ``signoff sim``, since no row of the specification uses it.
+
+Switch driver
+-------------
+
+Each switch group of the converter core has a local driver, two inverters beside its switches. The first inverter makes ``off`` from the group's control pin ``in``, the second makes ``on`` from ``off``, so a bench's digital source sees only an inverter input and both gate polarities of every switch come from the core itself. A cell is named ``driver_nWNpWPlL`` for an NMOS of width WN, a PMOS of width WP and both of length L, with ``p`` for the decimal point.
+
+.. figure:: figures/driver_n1p2l0p15.png
+
+   The driver ``driver_n1p2l0p15``, 2.76 x 5.26 um, as ``doc/figures/render.py`` draws it from ``build/gds/driver_n1p2l0p15.gds``.
+
+Each inverter is one NMOS finger over the p-tap strip and one PMOS finger under the n-tap strip in its n-well, on one poly gate. The PMOS row stands where the gate heads of both devices fall on one poly contact between the rows, so the rows are as close as that contact allows and leave no channel for tracks between them. The rail strips run straight to their tap strips on metal1. An output strip cannot leave on metal1 past the gate head beside it, so each output joins its NMOS and PMOS strips on a metal1 bar beyond the head, and the bar of ``off`` runs on to the head of the second gate. The second inverter stands at the diffusion spacing from the first, or further where the bar of ``off`` needs more to keep the metal1 spacing to the second inverter's rail strips.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Layer
+     - Edge
+     - Connects
+   * - ``in``
+     - metal2
+     - left, at the height of the gate contacts
+     - the gate of the first inverter
+   * - ``off``
+     - metal2
+     - right, at the middle of the NMOS row
+     - the first inverter's output, driving the second inverter, the PMOS switch gates and the NMOS dummy gates
+   * - ``on``
+     - metal2
+     - right, at the middle of the PMOS row
+     - the second inverter's output, driving the NMOS switch gates and the PMOS dummy gates
+   * - ``vdd``
+     - metal1
+     - top
+     - n-tap, PMOS sources and bodies
+   * - ``vss``
+     - metal1
+     - bottom
+     - p-tap, NMOS sources and bodies
+
+The signal ports lie at three different heights, and nothing but the n-well reaches the left and right edges of the box, so drivers can abut side by side, mirrored or not, and meet only in their wells. ``driver_n1p2l0p15`` takes 14.52 um\ :sup:`2` (``driver_n1p2l0p15.area_um2`` of ``signoff run signoff/thetra.toml --only drc,lvs,pex``). Its pex netlist, extracted with wire resistance, holds 4.58 fF of wiring: 0.52 fF on ``in``, 1.93 fF on ``off`` and 1.14 fF on ``on``.
 
 MiM array
 ---------
@@ -510,6 +553,9 @@ Cells
    * - ``tgate_w0p42l0p3x2``
      - the summing-node switch, two fingers of 0.42/0.3 per device, dummies of one finger
      - ``a b on off vdd vss``
+   * - ``driver_n1p2l0p15``
+     - the local switch driver, two inverters of an NMOS of 1/0.15 and a PMOS of 2/0.15
+     - ``in on off vdd vss``
    * - ``bank_n_w5l20u4_1x2x2``
      - stacked nfet chains of a 4 um finger over a 20 um finger on one gate, a reference chain and two branches of two chains, as in the OTA's sinks
      - ``dref da db xref xa xb g vss``
