@@ -8,7 +8,7 @@ CELLS := $(basename $(notdir $(wildcard layout/*.tcl)))
 LIBRARY := $(wildcard lib/*.tcl)
 MAGS := $(CELLS:%=build/mag/%.mag)
 PRIMITIVES := $(filter diffpair_% mirror_% bank_% tgate_% mimarray_% ptapring_% dnwring_% pnparray_%,$(CELLS))
-BLOCKS := ota comparator
+BLOCKS := ota comparator cmfb
 
 export PDK_ROOT
 
@@ -21,11 +21,13 @@ layout: $(MAGS)
 
 build/mag/ota.mag: design/ota_sizes.txt
 
-# The comparator saves its own copy of the pair primitive as a part of the
-# same name, so it runs after the primitive's script and not beside it. The
-# prerequisite is order-only, so that a later change to the primitive's file
-# is checked as it stands and not drawn over by a rebuilt comparator.
+# The comparator and the CMFB save their own copies of the primitives they
+# place as parts of the same names, so each runs after the primitives'
+# scripts and not beside them. The prerequisites are order-only, so that a
+# later change to a primitive's file is checked as it stands and not drawn
+# over by a rebuilt block.
 build/mag/comparator.mag: | build/mag/diffpair_n_w5l1x8.mag
+build/mag/cmfb.mag: | build/mag/tgate_w10l0p15x2.mag build/mag/tgate_w0p42l0p3x2.mag
 
 build/mag/%.mag: layout/%.tcl $(LIBRARY)
 	@mkdir -p build/log

@@ -10,7 +10,7 @@ Two commands do all the work on a fresh clone:
 
     make         # builds every layout and netlist, runs signoff run signoff/thetra.toml, prints the specification table
     make test    # the project's own tests, ending in one "N passed, N failed" line
-    make check-layout   # the dummies, guard rings and centroids of every built primitive and of every part of the OTA and the comparator
+    make check-layout   # the dummies, guard rings and centroids of every built primitive and of every part of the OTA, the comparator and the CMFB
     make mc      # the comparator bench over 500 mismatch samples, reported in doc/comparator_mc.txt
 
 `tclsh tests/all.tcl ota.test tables.test` runs the named test files alone, after `make test` has run once.
@@ -30,6 +30,6 @@ The last line of `signoff` is its verdict. Only `SIGNOFF PASS` means signed off.
 | `model/` | Tcl models that the benches' scripts run, such as the reader of capacitor values |
 | `signoff/` | the `signoff` configuration, the locked specification and the pending list |
 | `tests/` | the project's tests (`tests/all.tcl`) and the inputs they write |
-| `doc/` | the reference manual (library, device tables, OTA, comparator, benches) and the design review; `doc/figures/` holds PNG figures that `doc/figures/render.py` generates from built layouts |
+| `doc/` | the reference manual (library, device tables, OTA, comparator, CMFB, benches) and the design review; `doc/figures/` holds PNG figures that `doc/figures/render.py` generates from built layouts |
 
 `make layout` writes `build/mag/` and `build/gds/`. Nothing under `build/` is committed. `.ci/run` installs what is missing, runs the tests, builds everything, runs the layout check and `signoff` whole, and prints the pending list.
