@@ -20,32 +20,32 @@ XCHI voutp voutn vthp vthn latch_on c_hi c_hi_b vdd vss comparator
 XCLO voutn voutp vthp vthn latch_on c_lo c_lo_b vdd vss comparator
 
 * drivers
-XDC1RST c1_rst c1_rst_on c1_rst_off vdd vss driver_n1p2l0p15
-XDC1SUM c1_sum c1_sum_on c1_sum_off vdd vss driver_n1p2l0p15
-XDC1IN c1_in c1_in_on c1_in_off vdd vss driver_n1p2l0p15
-XDC1INX c1_inx c1_inx_on c1_inx_off vdd vss driver_n1p2l0p15
-XDC1OUT c1_out c1_out_on c1_out_off vdd vss driver_n1p2l0p15
-XDC1SHORT c1_short c1_short_on c1_short_off vdd vss driver_n1p2l0p15
-XDC1CM c1_cm c1_cm_on c1_cm_off vdd vss driver_n1p2l0p15
-XDC2RST c2_rst c2_rst_on c2_rst_off vdd vss driver_n1p2l0p15
-XDC2SUM c2_sum c2_sum_on c2_sum_off vdd vss driver_n1p2l0p15
-XDC2OUT c2_out c2_out_on c2_out_off vdd vss driver_n1p2l0p15
-XDC2SHORT c2_short c2_short_on c2_short_off vdd vss driver_n1p2l0p15
-XDC2CM c2_cm c2_cm_on c2_cm_off vdd vss driver_n1p2l0p15
-XDC3RST c3_rst c3_rst_on c3_rst_off vdd vss driver_n1p2l0p15
-XDC3SUM c3_sum c3_sum_on c3_sum_off vdd vss driver_n1p2l0p15
-XDC3REF c3_ref c3_ref_on c3_ref_off vdd vss driver_n1p2l0p15
-XDC3REFX c3_refx c3_refx_on c3_refx_off vdd vss driver_n1p2l0p15
-XDC3SHORT c3_short c3_short_on c3_short_off vdd vss driver_n1p2l0p15
-XDC4RST c4_rst c4_rst_on c4_rst_off vdd vss driver_n1p2l0p15
-XDC4SUM c4_sum c4_sum_on c4_sum_off vdd vss driver_n1p2l0p15
-XDC4OUT c4_out c4_out_on c4_out_off vdd vss driver_n1p2l0p15
-XDC4X c4_x c4_x_on c4_x_off vdd vss driver_n1p2l0p15
-XDC4SHORT c4_short c4_short_on c4_short_off vdd vss driver_n1p2l0p15
-XDC4CM c4_cm c4_cm_on c4_cm_off vdd vss driver_n1p2l0p15
-XDPH1 ph1 ph1_on ph1_off vdd vss driver_n1p2l0p15
-XDPH2 ph2 ph2_on ph2_off vdd vss driver_n1p2l0p15
-XDLATCH latch latch_on latch_off vdd vss driver_n1p2l0p15
+XDC1RST c1_rst c1_rst_on c1_rst_off vdd vss driver_n1p2l0p3
+XDC1SUM c1_sum c1_sum_on c1_sum_off vdd vss driver_n1p2l0p3
+XDC1IN c1_in c1_in_on c1_in_off vdd vss driver_n1p2l0p3
+XDC1INX c1_inx c1_inx_on c1_inx_off vdd vss driver_n1p2l0p3
+XDC1OUT c1_out c1_out_on c1_out_off vdd vss driver_n1p2l0p3
+XDC1SHORT c1_short c1_short_on c1_short_off vdd vss driver_n1p2l0p3
+XDC1CM c1_cm c1_cm_on c1_cm_off vdd vss driver_n1p2l0p3
+XDC2RST c2_rst c2_rst_on c2_rst_off vdd vss driver_n1p2l0p3
+XDC2SUM c2_sum c2_sum_on c2_sum_off vdd vss driver_n1p2l0p3
+XDC2OUT c2_out c2_out_on c2_out_off vdd vss driver_n1p2l0p3
+XDC2SHORT c2_short c2_short_on c2_short_off vdd vss driver_n1p2l0p3
+XDC2CM c2_cm c2_cm_on c2_cm_off vdd vss driver_n1p2l0p3
+XDC3RST c3_rst c3_rst_on c3_rst_off vdd vss driver_n1p2l0p3
+XDC3SUM c3_sum c3_sum_on c3_sum_off vdd vss driver_n1p2l0p3
+XDC3REF c3_ref c3_ref_on c3_ref_off vdd vss driver_n1p2l0p3
+XDC3REFX c3_refx c3_refx_on c3_refx_off vdd vss driver_n1p2l0p3
+XDC3SHORT c3_short c3_short_on c3_short_off vdd vss driver_n1p2l0p3
+XDC4RST c4_rst c4_rst_on c4_rst_off vdd vss driver_n1p2l0p3
+XDC4SUM c4_sum c4_sum_on c4_sum_off vdd vss driver_n1p2l0p3
+XDC4OUT c4_out c4_out_on c4_out_off vdd vss driver_n1p2l0p3
+XDC4X c4_x c4_x_on c4_x_off vdd vss driver_n1p2l0p3
+XDC4SHORT c4_short c4_short_on c4_short_off vdd vss driver_n1p2l0p3
+XDC4CM c4_cm c4_cm_on c4_cm_off vdd vss driver_n1p2l0p3
+XDPH1 ph1 ph1_on ph1_off vdd vss driver_n1p2l0p3
+XDPH2 ph2 ph2_on ph2_off vdd vss driver_n1p2l0p3
+XDLATCH latch latch_on latch_off vdd vss driver_n1p2l0p3
 
 * C1 switches
 XC1RSTP vcmi c1p_top c1_rst_on c1_rst_off vdd vss tgate_w0p42l0p3x2
