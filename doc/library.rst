@@ -256,9 +256,9 @@ Switch driver
 
 Each switch group of the converter core has a local driver, two inverters beside its switches. The first inverter makes ``off`` from the group's control pin ``in``, the second makes ``on`` from ``off``, so a bench's digital source sees only an inverter input and both gate polarities of every switch come from the core itself. A cell is named ``driver_nWNpWPlL`` for an NMOS of width WN, a PMOS of width WP and both of length L, with ``p`` for the decimal point.
 
-.. figure:: figures/driver_n1p2l0p15.png
+.. figure:: figures/driver_n1p2l0p3.png
 
-   The driver ``driver_n1p2l0p15``, 2.76 x 5.26 um, as ``doc/figures/render.py`` draws it from ``build/gds/driver_n1p2l0p15.gds``.
+   The driver ``driver_n1p2l0p3``, 2.985 x 5.26 um, as ``doc/figures/render.py`` draws it from ``build/gds/driver_n1p2l0p3.gds``.
 
 Each inverter is one NMOS finger over the p-tap strip and one PMOS finger under the n-tap strip in its n-well, on one poly gate. The PMOS row stands where the gate heads of both devices fall on one poly contact between the rows, so the rows are as close as that contact allows and leave no channel for tracks between them. The rail strips run straight to their tap strips on metal1. An output strip cannot leave on metal1 past the gate head beside it, so each output joins its NMOS and PMOS strips on a metal1 bar beyond the head, and the bar of ``off`` runs on to the head of the second gate. The second inverter stands at the diffusion spacing from the first, or further where the bar of ``off`` needs more to keep the metal1 spacing to the second inverter's rail strips.
 
@@ -290,7 +290,9 @@ Each inverter is one NMOS finger over the p-tap strip and one PMOS finger under 
      - bottom
      - p-tap, NMOS sources and bodies
 
-The signal ports lie at three different heights, and nothing but the n-well reaches the left and right edges of the box, so drivers can abut side by side, mirrored or not, and meet only in their wells. ``driver_n1p2l0p15`` takes 14.52 um\ :sup:`2` (``driver_n1p2l0p15.area_um2`` of ``signoff run signoff/thetra.toml --only drc,lvs,pex``). Its pex netlist, extracted with wire resistance, holds 4.58 fF of wiring: 0.52 fF on ``in``, 1.93 fF on ``off`` and 1.14 fF on ``on``.
+The signal ports lie at three different heights, and nothing but the n-well reaches the left and right edges of the box, so drivers can abut side by side, mirrored or not, and meet only in their wells. ``driver_n1p2l0p3`` takes 15.70 um\ :sup:`2` (``driver_n1p2l0p3.area_um2`` of ``signoff run signoff/thetra.toml --only drc,lvs,pex`` at the commit that brought it in). Its pex netlist, extracted with wire resistance, holds 4.44 fF of wiring, 0.59 fF of it on ``in``, 1.82 fF on ``off`` and 0.99 fF on ``on``.
+
+The driver's devices are 0.3 um long. A first cell of 0.15 um devices, ``driver_n1p2l0p15``, leaked 271 nA from ``vdd`` at ff_125 with its input low, which over the core's 26 drivers made 7 uA of the core's supply current at that corner. The same cell at 0.3 um leaks 0.03 nA there, and its edges into the core's switch gates stay within a few nanoseconds, against 50 ns between the early and the late openings.
 
 MiM array
 ---------
@@ -553,8 +555,8 @@ Cells
    * - ``tgate_w0p42l0p3x2``
      - the summing-node switch, two fingers of 0.42/0.3 per device, dummies of one finger
      - ``a b on off vdd vss``
-   * - ``driver_n1p2l0p15``
-     - the local switch driver, two inverters of an NMOS of 1/0.15 and a PMOS of 2/0.15
+   * - ``driver_n1p2l0p3``
+     - the local switch driver, two inverters of an NMOS of 1/0.3 and a PMOS of 2/0.3
      - ``in on off vdd vss``
    * - ``bank_n_w5l20u4_1x2x2``
      - stacked nfet chains of a 4 um finger over a 20 um finger on one gate, a reference chain and two branches of two chains, as in the OTA's sinks
