@@ -44,10 +44,15 @@ rc4nb xdut.c4n_bottom vcm {rstart}
 + v(xdut.c1p_top)={vcmi} v(xdut.c1n_top)={vcmi} v(xdut.c1p_bottom)={vcm} v(xdut.c1n_bottom)={vcm}
 + v(xdut.c3p_top)={vcmi} v(xdut.c3n_top)={vcmi} v(xdut.c3p_bottom)={vcm} v(xdut.c3n_bottom)={vcm}
 + v(xdut.c4p_top)={vcmi} v(xdut.c4n_top)={vcmi} v(xdut.c4p_bottom)={vcm} v(xdut.c4n_bottom)={vcm}
-.nodeset v(xdut.xota.vbp)=0.54 v(xdut.xota.vbn)=0.68 v(xdut.xota.rn)=0.75 v(xdut.xota.rp)=0.57 v(xdut.xota.refn)=0.22
-+ v(xdut.xota.refp)=1.6 v(xdut.xota.xa)=0.22 v(xdut.xota.xb)=0.22 v(xdut.xota.ya)=1.6 v(xdut.xota.yb)=1.6
-+ v(xdut.xota.gna)=0.91 v(xdut.xota.gnb)=0.91 v(xdut.xota.gpa)=0.48 v(xdut.xota.gpb)=0.48 v(xdut.xota.s)=1.39
-+ v(voutp)={vcm} v(voutn)={vcm}
+* OTA seeds, its tt_m40 operating point
+.nodeset v(xdut.xota.vbp)=0.54 v(xdut.xota.vbn)=0.68 v(xdut.xota.rn)=0.75 v(xdut.xota.rp)=0.57
++ v(xdut.xota.refn)=0.22 v(xdut.xota.refp)=1.6 v(xdut.xota.xa)=0.22 v(xdut.xota.xb)=0.22 v(xdut.xota.ya)=1.6
++ v(xdut.xota.yb)=1.6 v(xdut.xota.gna)=0.91 v(xdut.xota.gnb)=0.91 v(xdut.xota.gpa)=0.48 v(xdut.xota.gpb)=0.48
++ v(xdut.xota.s)=1.39 v(xdut.xota.xbna_t)=1.29 v(xdut.xota.xbna_fr)=0.1 v(xdut.xota.xbna_fi)=0.1
++ v(xdut.xota.xbna_dr)=0.72 v(xdut.xota.xbnb_t)=1.29 v(xdut.xota.xbnb_fr)=0.1 v(xdut.xota.xbnb_fi)=0.1
++ v(xdut.xota.xbnb_dr)=0.72 v(xdut.xota.xbpa_t)=0.89 v(xdut.xota.xbpa_fr)=1.65 v(xdut.xota.xbpa_fi)=1.65
++ v(xdut.xota.xbpa_dr)=0.59 v(xdut.xota.xbpb_t)=0.89 v(xdut.xota.xbpb_fr)=1.65 v(xdut.xota.xbpb_fi)=1.65
++ v(xdut.xota.xbpb_dr)=0.59 v(voutp)={vcm} v(voutn)={vcm}
 
 .option reltol=1e-4 abstol=1e-13 vntol=1e-8
 .option klu

@@ -1,7 +1,7 @@
-* cmfb: switched-capacitor common-mode feedback, Cc and Cs of one MiM unit per side, Cs charged between vcm and the OTA's ibias pin
+* cmfb: switched-capacitor common-mode feedback, Cc of three MiM units and Cs of one per side, Cs charged between vcm and the OTA's ibias pin
 .subckt cmfb outp outn cmc vcm ibias ph1_on ph1_off ph2_on ph2_off vdd vss
-XCCP cmc outp sky130_fd_pr__cap_mim_m3_1 w=11 l=11 m=1
-XCCN cmc outn sky130_fd_pr__cap_mim_m3_1 w=11 l=11 m=1
+XCCP cmc outp sky130_fd_pr__cap_mim_m3_1 w=11 l=11 m=3
+XCCN cmc outn sky130_fd_pr__cap_mim_m3_1 w=11 l=11 m=3
 XCSP csp_top csp_bottom sky130_fd_pr__cap_mim_m3_1 w=11 l=11 m=1
 XCSN csn_top csn_bottom sky130_fd_pr__cap_mim_m3_1 w=11 l=11 m=1
 * sampling phase, Cs between vcm and ibias
