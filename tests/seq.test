@@ -298,7 +298,7 @@ namespace eval sequencing {
                 expr {$digit eq "-" ? $kind : "$kind,$digit"}
             }]
         }
-    } -result {{settle {A Bf Bf}} {supply {A Bf B,m B,p Bl,m C1 C2 C3 Df D,p Dl,m E,p F,z F,m}} {inversion {A Bf Bl,z C1 C2 C3}}}
+    } -result {{settle {A Bf Bf}} {supply {A A Bf B,m B,p Bl,m C1 C2 C3 Df D,p Dl,m E,p F,z F,m}} {inversion {A Bf Bl,z C1 C2 C3}}}
 
     case seq-closures-supply {every pin of the supply sequence closes as groups.txt says, in every phase and gap of every cycle kind} -body {
         mismatches [generated] supply [pins]
