@@ -1,7 +1,7 @@
 Design review
 =============
 
-This document lists the faults found in the plan of the converter and the sensor front end, *Thetra architecture*, with the failing case, the severity, the fix and the test or run that covers each of them. The OTA and the comparator are built and laid out. The converter core, the CMFB, the sensor front end, their benches and the behavioural loop are not built yet. Every test named here that does not exist yet stands as a ``brief:`` row of ``signoff/pending``.
+This document lists the faults found in the plan of the converter and the sensor front end, *Thetra architecture*, with the failing case, the severity, the fix and the test or run that covers each of them. The OTA, the comparator, the CMFB and the switch driver are built and laid out. The converter core is built as a schematic with its ``settle`` and ``supply`` benches, and it is not laid out yet. The sensor front end, the other core benches and the behavioural loop are not built yet. Every test named here that does not exist yet stands as a ``brief:`` row of ``signoff/pending``.
 
 Findings of the first review
 ----------------------------
@@ -243,10 +243,10 @@ The five findings come from *Design review of the plan*, section Third review. T
 
 The reviewer's other figures were checked against the schematic. The rising output slews on its 4 µA branch, the tail keeps 276 mV or more over its saturation voltage at every corner, and the loop crosses unity near 2 to 3 MHz with a phase margin of 88 degrees and 37 dB of gain margin. The sizing puts the folding-node pole near 100 MHz, and with the short upper devices of the sinks the loop-gain sweeps at sf_m40 and ss_125 fall smoothly from the crossover to the phase crossing near 80 MHz.
 
-Finding 22 of the fourth review
--------------------------------
+Findings 22, 24 and 27 of the fourth review
+-------------------------------------------
 
-The fourth review, *Design review of the plan*, section Fourth review, concerns the core. Its finding 22 is the comparator's, and it is covered now. The other findings of that review wait for the core.
+The fourth review, *Design review of the plan*, section Fourth review, concerns the core. Its finding 22 is the comparator's, and findings 24 and 27 are covered by the core's schematic and its ``settle`` bench, as the document *Converter core* records. The other findings of that review wait for the core's layout and its other benches.
 
 .. list-table::
    :header-rows: 1
@@ -264,3 +264,15 @@ The fourth review, *Design review of the plan*, section Fourth review, concerns 
      - serious
      - The threshold pair sits at ``vcm`` within 10 mV. The comparator keeps its input devices in strong inversion with a tail of 16 fingers, so that 10 mV of common mode moves its trip points by at most 3.51 mV on the extracted cell.
      - The own row ``comparator_trip``, the trip points of ``c_hi`` and ``c_lo`` with the threshold pair at 0.89 V and 0.91 V at ss_m40, sf_m40 and ff_125, at most 5 mV from ±62.5 mV; the case ``trip-gm-ratio`` of ``tests/comparator.test`` against the pairs' gm ratio; the case ``threshold-high``, where the threshold pair at 1.0 V moves the trip points to ±99.3 mV at ss_m40 on the schematic. The ``dnl`` bench is to take the trip points (``brief:bench:dnl``).
+   * - 24
+     - The 1.2 us settling target had no room for the core.
+     - The extracted OTA alone takes 1.16 to 1.19 us, and the core adds the poles of the switches inside the loop and the CMFB's Cs, about 1.25 us by the reviewer's estimate.
+     - minor
+     - Those terms are in the settling budget, and the core's schematic is timed at ss_125 and sf_m40 before it is laid out.
+     - ``settle`` on the core's schematic at 15 corners, 0.622 us to 0.820 us, with 0.819 us at ss_125 and 0.782 us at sf_m40. The integration transfer loads each output with some 2 pF against the 2.8 pF of the OTA's own bench, so no switch or β·GBW was changed. The row ``settling`` stays open until the core is laid out.
+   * - 27
+     - The CMFB's excursion target could not be met.
+     - With Cc = Cs = 0.25 pF the output common mode rose 150 to 210 mV during a 0.8 V step in the plan's probe and returned within 2 mV by the end of the phase.
+     - minor
+     - The target is the end-of-phase error of 5 mV, and the rise is printed.
+     - ``settle`` prints ``cm_rise_mv`` and ``cm_error_mv`` at 15 corners, 175 to 222 mV and at most 4.19 mV on the core's schematic. In the core, with the comparators' kick, Cc of one unit left up to 9.8 mV, so ``design/cmfb.tcl`` now sizes Cc to three units and Cs to one. Against a continuous control of unit gain the switched-capacitor CMFB settles the step 27 % later at ss_125 and 1 % later at sf_m40, in scratch runs that the core's manual names.
