@@ -77,8 +77,14 @@ Leaf cells
      - the pins of a placed part on any of the nets named, as ``wire`` takes them, and the size of a part's box; ``pick`` refuses a net that the part has no pin on
    * - ``mimunit X Y SIDE``
      - one MiM unit, a square capm of side SIDE with its lower left corner at X Y on a metal3 plate, contacted over its whole area by mimcc to a metal4 patch; refuses SIDE under the kit's minimum and off the 5 nm grid
-   * - ``mimplates X Y SIDE TOP BOTTOM ?COLUMN?``
-     - one MiM unit with a metal3 tab below it, returning the top plate as a metal4 pin on the patch at the unit's top edge and the bottom plate as a metal3 pin at the tab's end, both in COLUMN, the unit's centre by default, as ``wire`` takes them; refuses a column whose riser would leave the patch
+   * - ``mimtop X Y SIDE NET COLUMN``
+     - the top plate of the unit at X Y as a metal4 pin on its patch at the top edge, in COLUMN, as ``wire`` takes it; refuses a column whose riser would leave the patch
+   * - ``mimbottom X Y SIDE NET COLUMN ?EDGE?``
+     - a metal3 tab from the bottom plate of the unit at X Y, below the unit in COLUMN or, with EDGE ``left`` or ``right``, on that side level with the plate's foot, returning the plate as a metal3 pin at the tab's end, the tab just long enough for a via3 and its riser beside the capm and the patch; refuses any other EDGE
+   * - ``mimplates X Y SIDE TOP BOTTOM ?COLUMN? ?EDGE?``
+     - one MiM unit with its top plate from ``mimtop`` and its bottom plate from ``mimbottom``, in COLUMN, the unit's centre by default, and with the tab below the unit unless EDGE says otherwise
+   * - ``mimgroup X Y SIDE PITCH PLACES TOP BOTTOM COLUMN``
+     - MiM units in parallel at the columns and rows of PLACES, counted in steps of PITCH from the unit at X Y, each joined to its neighbours by a metal3 bridge between the bottom plates and a metal4 bridge between the patches, returning the top plate on the highest unit over COLUMN and the bottom plate on a tab below the lowest; refuses an empty group, a place given twice, a unit that no chain of neighbours joins to the others, a pitch off the grid or under the capm spacing, and a column over no unit
 
 A tap strip carries one contact every 12 um or less, not a full row of cuts. Each cut is a node in resistance extraction, and with full rows the OTA's rings gave an extracted netlist of 70,000 resistors, which made each Newton iteration of its benches a hundred times slower than on the schematic or worse. The kit's latch-up rule reaches 15 um from a tap contact, so the sparse contacts still cover every diffusion of the library's rows.
 

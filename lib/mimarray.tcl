@@ -195,31 +195,166 @@ proc thetra::mimunit {x y side} {
     rect mimcc [expr {$x + $inset}] [expr {$y + $inset}] [expr {$x2 - $inset}] [expr {$y2 - $inset}]
 }
 
-# MiM unit with its two plates as pins that thetra::wire takes
-# The top plate is a box on the metal4 patch at the unit's top edge, and
-# the bottom plate the end of a metal3 tab below the unit. The tab is just
-# long enough that a via3 at its end keeps the capm spacing and its metal4
-# the spacing that the kit asks beside metal4 over 3 um wide, as the patch is. Both lie in one column, at the unit's centre
-# unless given.
-proc thetra::mimplates {x y side top bottom {column ""}} {
-    if {$column eq ""} {
-        set column [expr {$x + $side / 2.0}]
-    }
+# top plate of the unit at x y as a metal4 pin that thetra::wire takes
+# The pin lies on the patch at the unit's top edge, in the given column.
+proc thetra::mimtop {x y side net column} {
     set patch [expr {[rule capm.mimcc] - [rule m4.mimcc]}]
     set wide [expr {max([rule m4.width], [rule via3.width] + 2 * [rule m4.via3])}]
-    set reach [expr {[rule via3.width] / 2.0 + [rule m4.via3]}]
     if {$column - $wide / 2.0 < $x + $patch - 1e-9 || $column + $wide / 2.0 > $x + $side - $patch + 1e-9} {
         error "plate column $column um leaves the metal4 patch of the unit from $x to [expr {$x + $side}] um"
     }
-    mimunit $x $y $side
-    set depth [expr {max([rule capm.via3] + [rule via3.width] / 2.0, [rule m4.widespace] + $reach - $patch)}]
-    set end [expr {$y - ceil($depth / $thetra::grid - 1e-6) * $thetra::grid}]
-    set tab [expr {max([rule m3.width], [rule via3.width] + 2 * [rule m3.via3end])}]
-    rect m3 [expr {$column - $tab / 2.0}] [expr {$end - $tab / 2.0}] [expr {$column + $tab / 2.0}] $y
     set y2 [expr {$y + $side}]
-    return [list \
-        [list $top m4 [expr {$column - $wide / 2.0}] [expr {$y2 - $patch - $wide}] [expr {$column + $wide / 2.0}] [expr {$y2 - $patch}]] \
-        [list $bottom m3 [expr {$column - $tab / 2.0}] [expr {$end - $tab / 2.0}] [expr {$column + $tab / 2.0}] [expr {$end + $tab / 2.0}]]]
+    return [list $net m4 [expr {$column - $wide / 2.0}] [expr {$y2 - $patch - $wide}] [expr {$column + $wide / 2.0}] [expr {$y2 - $patch}]]
+}
+
+# bottom plate of the unit at x y on a metal3 tab, as a pin at the tab's end
+# A tab below the unit lies in the given column. A tab on the left or right
+# leaves the plate level with its foot, so that a riser from its end passes
+# beside the unit under it. The tab is just long enough that a via3 at its
+# end keeps the capm spacing and its metal4 the spacing that the kit asks
+# beside metal4 over 3 um wide, as the patch is.
+proc thetra::mimbottom {x y side net column {edge below}} {
+    if {$edge ni {below left right}} {
+        error "a bottom plate leaves below, left or right of its unit, not $edge"
+    }
+    set patch [expr {[rule capm.mimcc] - [rule m4.mimcc]}]
+    set reach [expr {[rule via3.width] / 2.0 + [rule m4.via3]}]
+    set depth [expr {max([rule capm.via3] + [rule via3.width] / 2.0, [rule m4.widespace] + $reach - $patch)}]
+    set depth [expr {ceil($depth / $thetra::grid - 1e-6) * $thetra::grid}]
+    set tab [expr {max([rule m3.width], [rule via3.width] + 2 * [rule m3.via3end])}]
+    set foot [expr {$y - [rule m3.capm] + $tab / 2.0}]
+    switch -- $edge {
+        below {
+            set a $column
+            set b [expr {$y - $depth}]
+            rect m3 [expr {$a - $tab / 2.0}] [expr {$b - $tab / 2.0}] [expr {$a + $tab / 2.0}] $y
+        }
+        left {
+            set a [expr {$x - $depth}]
+            set b $foot
+            rect m3 [expr {$a - $tab / 2.0}] [expr {$b - $tab / 2.0}] $x [expr {$b + $tab / 2.0}]
+        }
+        right {
+            set a [expr {$x + $side + $depth}]
+            set b $foot
+            rect m3 [expr {$x + $side}] [expr {$b - $tab / 2.0}] [expr {$a + $tab / 2.0}] [expr {$b + $tab / 2.0}]
+        }
+    }
+    return [list $net m3 [expr {$a - $tab / 2.0}] [expr {$b - $tab / 2.0}] [expr {$a + $tab / 2.0}] [expr {$b + $tab / 2.0}]]
+}
+
+# MiM unit with its two plates as pins that thetra::wire takes
+# Both pins lie in one column, at the unit's centre unless given, and the
+# bottom plate's tab lies below the unit unless edge puts it on the left or
+# right.
+proc thetra::mimplates {x y side top bottom {column ""} {edge below}} {
+    if {$column eq ""} {
+        set column [expr {$x + $side / 2.0}]
+    }
+    set upper [mimtop $x $y $side $top $column]
+    set lower [mimbottom $x $y $side $bottom $column $edge]
+    mimunit $x $y $side
+    return [list $upper $lower]
+}
+
+# MiM units in parallel, with the group's two plates as pins
+# The units stand at the columns and rows of places, counted in steps of
+# pitch from the unit at x y. Each unit is joined to every neighbour one step
+# away by a metal3 bridge between the bottom plates and a metal4 bridge
+# between the patches, in the middle of the shared edge and as narrow as a
+# tab and a riser, so that a unit's fringe stays close to that of a lone
+# unit. The top plate leaves at the top edge of the highest unit over the
+# column and the bottom plate on a tab below the lowest.
+proc thetra::mimgroup {x y side pitch places top bottom column} {
+    variable grid
+    if {[llength $places] == 0} {
+        error "a group needs at least one unit"
+    }
+    set seen {}
+    foreach place $places {
+        lassign $place c r
+        if {[llength $place] != 2 || ![string is integer -strict $c] || ![string is integer -strict $r]} {
+            error "a unit's place is a column and a row, not $place"
+        }
+        if {"$c $r" in $seen} {
+            error "the unit at column $c, row $r is given twice"
+        }
+        lappend seen "$c $r"
+    }
+    if {[llength $seen] > 1} {
+        if {abs([ongrid $pitch] - $pitch) > 1e-9} {
+            error "unit pitch $pitch is off the $grid um grid"
+        }
+        if {$pitch < $side + [rule capm.space] - 1e-9} {
+            error "a pitch of $pitch um brings units of side $side closer than the capm spacing of [rule capm.space] um"
+        }
+    }
+
+    # joins
+    set joined [list [lindex $seen 0]]
+    set queue $joined
+    while {[llength $queue]} {
+        lassign [lindex $queue 0] c r
+        set queue [lrange $queue 1 end]
+        foreach next [list "[expr {$c + 1}] $r" "[expr {$c - 1}] $r" "$c [expr {$r + 1}]" "$c [expr {$r - 1}]"] {
+            if {$next in $seen && $next ni $joined} {
+                lappend joined $next
+                lappend queue $next
+            }
+        }
+    }
+    foreach place $seen {
+        if {$place ni $joined} {
+            error "the unit at column [lindex $place 0], row [lindex $place 1] has no neighbour joining it to the group"
+        }
+    }
+
+    # plate column
+    set lowest ""
+    set highest ""
+    foreach place $seen {
+        lassign $place c r
+        set left [expr {$x + $c * $pitch}]
+        if {$column < $left - 1e-9 || $column > $left + $side + 1e-9} continue
+        if {$lowest eq "" || $r < $lowest} {set lowest $r}
+        if {$highest eq "" || $r > $highest} {set highest $r}
+        set over $c
+    }
+    if {$lowest eq ""} {
+        error "plate column $column um lies over no unit of the group"
+    }
+    set left [expr {$x + $over * $pitch}]
+    set upper [mimtop $left [expr {$y + $highest * $pitch}] $side $top $column]
+
+    # units
+    foreach place $seen {
+        lassign $place c r
+        mimunit [expr {$x + $c * $pitch}] [expr {$y + $r * $pitch}] $side
+    }
+
+    # bridges
+    set patch [expr {[rule capm.mimcc] - [rule m4.mimcc]}]
+    set tab [expr {max([rule m3.width], [rule via3.width] + 2 * [rule m3.via3end])}]
+    set wide [expr {max([rule m4.width], [rule via3.width] + 2 * [rule m4.via3])}]
+    foreach place $seen {
+        lassign $place c r
+        set x1 [expr {$x + $c * $pitch}]
+        set y1 [expr {$y + $r * $pitch}]
+        set mx [expr {$x1 + $side / 2.0}]
+        set my [expr {$y1 + $side / 2.0}]
+        if {"[expr {$c + 1}] $r" in $seen} {
+            set x2 [expr {$x1 + $pitch}]
+            rect m3 [expr {$x1 + $side}] [expr {$my - $tab / 2.0}] $x2 [expr {$my + $tab / 2.0}]
+            rect m4 [expr {$x1 + $side - $patch}] [expr {$my - $wide / 2.0}] [expr {$x2 + $patch}] [expr {$my + $wide / 2.0}]
+        }
+        if {"$c [expr {$r + 1}]" in $seen} {
+            set y2 [expr {$y1 + $pitch}]
+            rect m3 [expr {$mx - $tab / 2.0}] [expr {$y1 + $side}] [expr {$mx + $tab / 2.0}] $y2
+            rect m4 [expr {$mx - $wide / 2.0}] [expr {$y1 + $side - $patch}] [expr {$mx + $wide / 2.0}] [expr {$y2 + $patch}]
+        }
+    }
+
+    return [list $upper [mimbottom $left [expr {$y + $lowest * $pitch}] $side $bottom $column]]
 }
 
 # common-centroid array of MiM units from an assignment table

@@ -221,6 +221,7 @@ proc thetra::rules::load {kit} {
         m4.space          spacing  met4.2                   allm4
         m4.widespace      widespacing met4.5b               allm4
         capm.width        width    capm.1                   mimcap
+        capm.space        spacing  capm.2a                  mimcap
         m3.capm           surround capm.3                   mimcap
         capm.m3space      spacing  capm.11                  metal3
         capm.via2         spacing  {capm.8 - via2.4}        via2

@@ -216,5 +216,48 @@ namespace eval mimarray {
         }] code output folder
         list $code [regexp {DRC 0} $output] [regexp {ERROR} $output] [plates [file join $folder mag plates.spice]]
     } -result {0 1 0 {top bottom}}
+
+    case plates-edge {a bottom plate that leaves above its unit is refused} -body {
+        thetra::mimplates 0 0 11 top bottom 5.5 above
+    } -returnCodes error -result {a bottom plate leaves below, left or right of its unit, not above}
+
+    case group-twice {a place given twice is refused} -body {
+        thetra::mimgroup 0 0 11 12.48 {{0 0} {1 0} {0 0}} top bottom 5.5
+    } -returnCodes error -result {the unit at column 0, row 0 is given twice}
+
+    case group-apart {a unit with no neighbour in the group is refused} -body {
+        thetra::mimgroup 0 0 11 12.48 {{0 0} {1 0} {1 2}} top bottom 5.5
+    } -returnCodes error -result {the unit at column 1, row 2 has no neighbour joining it to the group}
+
+    case group-pitch {a pitch under the capm spacing is refused} -body {
+        thetra::mimgroup 0 0 11 11.835 {{0 0} {1 0}} top bottom 5.5
+    } -returnCodes error -result {a pitch of 11.835 um brings units of side 11 closer than the capm spacing of 0.84 um}
+
+    case group-column {a plate column over no unit of the group is refused} -body {
+        thetra::mimgroup 0 0 11 12.48 {{0 0} {1 0}} top bottom 11.7
+    } -returnCodes error -result {plate column 11.7 um lies over no unit of the group}
+
+    case group-wired {an L of three units in parallel beside a unit with its tab on the left, all wired, is drawn clean and extracts top over bottom} -body {
+        lassign [magic {
+            thetra::build group {
+                lassign [thetra::mimgroup 0 0 11 12.48 {{0 0} {1 0} {1 1}} top bottom 18] upper lower
+                lassign [thetra::mimplates 0 12.48 11 lone base 5.5 left] single foot
+                thetra::wire top 26 [list $upper]
+                thetra::name top m3 18 25.85 18.6 26.15
+                thetra::wire bottom -2 [list $lower]
+                thetra::name bottom m3 18 -2.15 18.6 -1.85
+                thetra::wire lone 26 [list $single]
+                thetra::name lone m3 5 25.85 5.6 26.15
+                thetra::wire base -2 [list $foot]
+                thetra::name base m3 -1 -2.15 -0.4 -1.85
+            } .
+            puts "DRC [thetra::drccount]"
+            extract all
+            ext2spice lvs
+            ext2spice
+        }] code output folder
+        set devices [lsort [lmap {upper lower} [plates [file join $folder mag group.spice]] {list $upper $lower}]]
+        list $code [regexp {DRC 0} $output] [regexp {ERROR} $output] $devices
+    } -result {0 1 0 {{lone base} {top bottom} {top bottom} {top bottom}}}
 }
 namespace delete mimarray
