@@ -52,6 +52,7 @@ thetra::build cmfb {
     set trunk [expr {max([thetra::rule m3.width], [thetra::rule via3.width] + 2 * [thetra::rule m3.via3end])}]
     set clear [expr {[thetra::rule capm.m3space] + $trunk / 2.0}]
     set apart [expr {[thetra::rule capm.m3space] + [thetra::rule m3.capm]}]
+    set step [expr {$unit + $apart}]
     set middle [expr {-$apart - $unit}]
 
     # floorplan
@@ -69,18 +70,33 @@ thetra::build cmfb {
     set y [expr {$y + [thetra::height $driven] + $margin}]
     set lower $y
 
+    # capacitors
+    # Each side has two rows of two units, Cs in the outer place of the upper
+    # row and the three units of Cc joined as one group in the others. Cs sits
+    # high so that its top plate stays short, and its driven bottom plate
+    # leaves on the outer side, where a riser passes the Cc unit under it.
     set y [expr {$y + $clear}]
     foreach side {p n} {
         set column [lindex [thetra::pick $S2($side) a] 0]
         set column [expr {([lindex $column 2] + [lindex $column 4]) / 2.0}]
-        set x [expr {$side eq "n" ? $apart / 2.0 : -$apart / 2.0 - $unit}]
-        lassign [thetra::mimplates $x $y $unit cmc out$side $column] cc(top,$side) cc(bottom,$side)
+        if {$side eq "p"} {
+            set x [expr {-$apart / 2.0 - $unit - $step}]
+            set outer $x
+            set places {{0 0} {1 0} {1 1}}
+            set edge left
+        } else {
+            set x [expr {$apart / 2.0}]
+            set outer [expr {$x + $step}]
+            set places {{0 0} {1 0} {0 1}}
+            set edge right
+        }
+        lassign [thetra::mimgroup $x $y $unit $step $places cmc out$side $column] cc(top,$side) cc(bottom,$side)
         set column [lindex [thetra::pick $S1($side) b] 0]
         set column [expr {([lindex $column 2] + [lindex $column 4]) / 2.0}]
-        set x [expr {$side eq "n" ? $apart * 1.5 + $unit : -$apart * 1.5 - 2 * $unit}]
-        lassign [thetra::mimplates $x $y $unit cs${side}_top cs${side}_bottom $column] cs(top,$side) cs(bottom,$side)
+        lassign [thetra::mimplates $outer [expr {$y + $step}] $unit cs${side}_top cs${side}_bottom $column $edge] \
+            cs(top,$side) cs(bottom,$side)
     }
-    set y [expr {$y + $unit + $clear}]
+    set y [expr {$y + $step + $unit + $clear}]
     set upper $y
     set y [expr {$y + $margin}]
 
@@ -112,12 +128,13 @@ thetra::build cmfb {
     # clocks
     # Each phase's on and off have a trunk over the summing-node switches and
     # one under the driven-node switches, joined by a riser on each side
-    # beyond the capacitors.
+    # beyond the capacitors and the riser of Cs.
     set far 0
     foreach block $thetra::blocks {
         set far [expr {min($far, [lindex $block 1])}]
     }
-    set far [expr {min($far, -1.5 * $apart - 2 * $unit - [thetra::rule m3.capm]) - 1.0}]
+    set riser [expr {([lindex $cs(bottom,p) 2] + [lindex $cs(bottom,p) 4]) / 2.0}]
+    set far [expr {min($far - 1.0, $riser - $pitch)}]
     foreach instance [list $S1(p) $S2(p) $S2(n) $S1(n)] phase {1 2 2 1} {
         dict for {kind pin} [controls $instance] {
             dict lappend clocks(bottom) ph${phase}_$kind $pin
