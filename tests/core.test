@@ -8,14 +8,15 @@ namespace eval core {
     variable generated {}
     variable results {}
 
-    # runs that share a pass, at most two ngspice runs at a time
+    # runs that share a pass, at most two ngspice runs at a time, the
+    # longest two together
     variable pairs {
         settle settle
         repeat settle
         long long
-        transfer long
-        supply supply
-        charges supply
+        supply long
+        transfer short
+        charges short
         first orders
         last orders
     }
