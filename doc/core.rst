@@ -112,7 +112,7 @@ The offset of that rest point is the OTA's. ``benches/cmfb_rest.sp`` holds the O
 
 The script takes the first choice whose residue stays under a tenth of the 5 mV target, since the analysis holds neither the switches' charge injection nor the kick's effect on the stored charge, and that is Cc of three units and Cs of one, 0.75 pF and 0.25 pF. Cs is one unit, because Cs only refreshes the charge stored on ``cmc`` and every unit of it moves 100 fC more onto each output at the start of phase 2. The plan's first choice of one unit each fits the plan's probe, which had neither comparators nor their kick, but in the core it left the output common mode up to 6.6 mV (tt_27) and 9.8 mV (ff_m40) off ``vcm`` at the end of a phase, in a ``signoff run`` of the tree before commit b53c4f4. Scratch copies of that run's decks at tt_27, sf_m40 and ff_m40, not kept, read 3.0, 5.5 and 5.1 mV with Cc of two units, and 4.2 mV (sf_m40) and 3.8 mV (ff_m40) with three.
 
-The larger Cc costs settling where the OTA is slowest. In scratch copies of the ``settle`` decks of the 15-corner run below, not kept, with the CMFB replaced by a controlled source ``cmc`` = V(``ibias``) + V(output common mode) - V(``vcm``), a continuous control of unit gain, the step settled in 0.644 us at ss_125 and 0.776 us at sf_m40, against 0.819 us and 0.782 us with the switched-capacitor CMFB, 27 % and 1 % longer. The settling target of 1.2 us leaves room for it.
+The larger Cc costs settling where the OTA is slowest. With the CMFB replaced by a controlled source ``cmc`` = V(``ibias``) + V(output common mode) - V(``vcm``), a continuous control of unit gain, the step settles in 0.644 us at ss_125 against 0.819 us with the switched-capacitor CMFB, which is 27 % longer (case ``cmfb-cost`` of ``tests/core.test``). In a scratch copy of the 15-corner run's ``settle`` deck at sf_m40, not kept, the same control settled in 0.776 us against 0.782 us, 1 % apart. The plan's probe, with one unit each and without comparators, found about 10 %. The settling target of 1.2 us leaves room for the cost.
 
 Drivers
 -------
@@ -257,10 +257,47 @@ The supply current varies by less than 1 uA over the corners. Each cycle draws b
 
 The fault ``ota_tail_settling`` applies ``tests/faults/ota_tail.patch``, the OTA's tail cut to a quarter of its width, and must fail ``spec:settling``. ``signoff run signoff/thetra.toml`` of the tree before commit b53c4f4, where the entry was added, judged it on the core's schematic and caught it, with 5.37 us to 7.90 us at the 15 corners.
 
+Tests
+-----
+
+``tests/core.test`` checks the benches a second way at ss_125, in decks that take the model header of the switch route and the schematic netlists, and the vectors from ``seq/gen.tcl`` run into a folder of the test's own. At commit 744bac4 with the case ``cmfb-cost`` added, all 15 cases passed with the figures below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Check
+     - Figures
+   * - ``settle-repeat``
+     - ``settle`` run twice gives the same ``settle_us``
+     - 0.8188 us both
+   * - ``settle-final``
+     - the final value after 8 us lies within 5 uV of that after 16 us
+     - -0.4000024 V both
+   * - ``settle-estimate``
+     - 9.7 time constants of the closed-loop bandwidth and slewing of 0.4 V per side on the output branch current lie within 30 % of ``settle_us``
+     - β·GBW 3.114 MHz from an ``.ac`` run of the core held in the transfer state, 0.496 us, and 0.258 us of slewing at 3.947 uA into 2.549 pF a side, 0.754 us against 0.819 us, 7.9 % low
+   * - ``supply-sum``
+     - ``idd_ua`` within 5 % of the operating point's current plus the switched charge of every driver's load and the comparators, times the edges in each cycle
+     - 30.850 uA and 1.368 uA, 32.218 uA against 32.02 uA, 0.6 % high
+   * - ``cmfb-cost``
+     - a continuous control in the CMFB's place settles within 1.2 us and no later
+     - 0.644 us against 0.819 us
+   * - ``settle-worst-first``, ``settle-worst-last``
+     - the bench's control section on synthetic outputs takes the largest end-of-phase error and the larger departure, each placed first and then last
+     - 3.0 mV and 250 mV, then 4.0 mV and 200 mV
+   * - ``weights-average`` and seven more
+     - ``benches/weights.tcl`` on a synthetic log, and its refusals of missing, garbled and incomplete inputs
+     - 34.5 uA against (30 + 2·33 + 5·36)/8
+
+In the supply case each comparator strobe draws 2.44 pC on the rising and 3.42 pC on the falling edge of ``latch`` for the three comparators and their driver, and a driver with two driven-node switches 89 fC and 111 fC. The held core's operating point leaves the comparators' set-reset latches at their balanced point, where they draw some 21.6 uA, so the case holds ``c_inc``, ``c_hi`` and ``c_lo`` at 0 V for its static current. The benches start from the same balanced point and leave it in the reset step, before they measure.
+
+``tests/seq.test`` checks the generator: a period of 5.0 us, 268 cycles in 8-6 mode, every pin's closures per cycle kind and phase against the table, the early pins opening 50 ns before the late ones, the latch a tick into its gap, the window columns of the conversion, ngspice reading the vectors, and refusals of k or n out of range, missing and garbled tables and unknown programs.
+
 Run time
 --------
 
-One run of ``settle`` took 32.1 s of CPU time at ss_125 and one of ``supply`` 63.9 s, with ``signoff``'s start-up file, each deck alone on this machine. The plan budgets 30 s for each on the core's extracted netlist, which will hold every finger as a device of its own, so both benches exceed their budgets already on the schematic. Their 30 runs in ``signoff run`` take some 24 CPU-minutes, and the tail fault's 15 runs of ``settle`` some 8 more.
+One run of ``settle`` took 32.1 s of CPU time at ss_125 and one of ``supply`` 63.9 s, with ``signoff``'s start-up file, each deck of the 15-corner run above alone on this machine, and ``tests/core.test`` read 32.8 s and 63.4 s with the CMFB of three units. The plan budgets 30 s for each on the core's extracted netlist, which will hold every finger as a device of its own, so both benches exceed their budgets already on the schematic. Their 30 runs in ``signoff run`` take some 24 CPU-minutes, and the tail fault's 15 runs of ``settle`` some 8 more.
 
 Open items
 ----------

@@ -19,6 +19,7 @@ namespace eval core {
         charges short
         first orders
         last orders
+        continuous continuous
     }
 
     # groups held closed for the transfer state
@@ -217,8 +218,36 @@ namespace eval core {
             first - last {
                 return [synthetic $name]
             }
+            continuous {
+                return [continuous]
+            }
         }
         error "no run $name"
+    }
+
+    # settle with a continuous common-mode control of unit gain in the
+    # CMFB's place, which drives cmc, so that the fixture leaves cmc free
+    proc continuous {} {
+        set folder [makeDirectory core.continuous]
+        set cell [join {
+            {.subckt cmfb outp outn cmc vcm ibias ph1_on ph1_off ph2_on ph2_off vdd vss}
+            {econtrol cmc 0 vol='v(ibias)+(v(outp)+v(outn))/2-v(vcm)'}
+            {.ends}
+        } \n]
+        set control [makeFile $cell cmfb.spice $folder]
+        set fixture [readfile [file join $::root benches core.inc]]
+        if {[regsub {\.ic v\(xdut\.cmc\)=\{[^\}]*\}} $fixture .ic fixture] != 1} {
+            error "benches/core.inc holds no .ic of cmc"
+        }
+        set fixture [makeFile $fixture core.inc $folder]
+        set text [bench settle.sp [generate default]]
+        set include [file join $::root benches core.inc]
+        if {[string first $include $text] < 0} {
+            error "settle.sp does not include benches/core.inc"
+        }
+        set text [string map [list $include $fixture] $text]
+        set netlists [string map [list [file join $::root spice cmfb.spice] $control] [netlists]]
+        return [join [list "Core settling at ss, 125 C, with a continuous common-mode control" [header] $netlists $text] \n]
     }
 
     # core with static control levels, ties of 1 Gohm and the servo of the
@@ -623,6 +652,14 @@ namespace eval core {
             [expr {$bandwidth / 1e6}] [figure $found peak] [figure $found low] $load $branch \
             $linear $slewing $estimate $settled [expr {100 * ($estimate / $settled - 1)}]]
         within $estimate $settled 0.3
+    } -result 1
+
+    case cmfb-cost {a continuous common-mode control of unit gain in the CMFB's place settles the step within the 1.2 us target and no later than the switched-capacitor CMFB} -body {
+        set switched [figure [dict get [result settle] figures] settle_us]
+        set continuous [figure [dict get [result continuous] figures] settle_us]
+        puts [format "core settle, ss_125: settle_us %s with the CMFB, %s with a continuous control, the CMFB %+.1f %%" \
+            $switched $continuous [expr {100 * ($switched / $continuous - 1)}]]
+        expr {$continuous <= $switched && $switched < 1.2}
     } -result 1
 
     case supply-sum {supply at ss_125 against the operating point's current plus the drivers' and comparators' switched charge, within 5 %} -body {
