@@ -260,7 +260,7 @@ The fault ``ota_tail_settling`` applies ``tests/faults/ota_tail.patch``, the OTA
 Tests
 -----
 
-``tests/core.test`` checks the benches a second way at ss_125, in decks that take the model header of the switch route and the schematic netlists, and the vectors from ``seq/gen.tcl`` run into a folder of the test's own. At commit 744bac4 with the case ``cmfb-cost`` added, all 15 cases passed with the figures below.
+``tests/core.test`` checks the benches a second way at ss_125, in decks that take the model header of the switch route and the schematic netlists, and the vectors from ``seq/gen.tcl`` run into a folder of the test's own. At commit 01f4ba9 all 15 cases passed with the figures below.
 
 .. list-table::
    :header-rows: 1
