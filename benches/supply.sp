@@ -27,7 +27,7 @@ op
 let drift = (v(voutp)+v(voutn))/2-v(vcm)
 if abs(drift) > 1e-3
   echo "supply: the servoed operating point leaves the output common mode $&drift V off vcm"
-  quit 1
+  quit
 end
 let coarse = floor(v(xdut.cmc)*1000)/1000
 let fine = (v(xdut.cmc)-coarse)*1e9

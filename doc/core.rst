@@ -122,7 +122,7 @@ Drivers
 Benches
 -------
 
-``benches/settle.sp`` and ``benches/supply.sp`` share ``benches/core.inc``: the core, its supplies, references and threshold pair, and a start-up fixture. The core has no operating point of its own, since the summing nodes, ``cmc`` and the plates of held capacitors see only capacitors and open switches. A first operating point therefore ties the floating plates to their reset levels through 1 kOhm and drives ``cmc`` from a servo that puts the output common mode at ``vcm``, with the OTA's 31 inner nets seeded from its tt_m40 operating point. The control section then checks that the output common mode lies within 1 mV of ``vcm``, and otherwise prints no figure and ends the run with an error. It raises the ties to 1e15 Ohm with ``alterparam`` and ``reset``, holds ``cmc`` at the servo's level with ``.ic``, and runs the transient. The level of ``cmc`` is carried in two parameters, since ``alterparam`` keeps six digits and the OTA's common-mode gain moves its outputs some 10^5 times as far as ``cmc`` at the operating point. Every transient starts with the reset step, and the benches measure nothing before the second cycle. Neither bench holds a noise source.
+``benches/settle.sp`` and ``benches/supply.sp`` share ``benches/core.inc``: the core, its supplies, references and threshold pair, and a start-up fixture. The core has no operating point of its own, since the summing nodes, ``cmc`` and the plates of held capacitors see only capacitors and open switches. A first operating point therefore ties the floating plates to their reset levels through 1 kOhm and drives ``cmc`` from a servo that puts the output common mode at ``vcm``, with the OTA's 31 inner nets seeded from its tt_m40 operating point. The control section then checks that the output common mode lies within 1 mV of ``vcm``, and otherwise names the drift and ends the run without a figure, so the row fails. It raises the ties to 1e15 Ohm with ``alterparam`` and ``reset``, holds ``cmc`` at the servo's level with ``.ic``, and runs the transient. The level of ``cmc`` is carried in two parameters, since ``alterparam`` keeps six digits and the OTA's common-mode gain moves its outputs some 10^5 times as far as ``cmc`` at the operating point. Every transient starts with the reset step, and the benches measure nothing before the second cycle. Neither bench holds a noise source.
 
 ``settle`` runs the program A, ``Bf``, ``Bf``. C1 samples +0.4 V differential at an input common mode of 0.65 V in the first integration cycle, which presets C2 to +0.4 V, and -0.8 V in the second, whose transfer is lengthened to 8 us. The final value is the output difference 8 us after the transfer's edge at 12.5 us, just before the early groups open.
 
@@ -255,7 +255,7 @@ The output common mode rises by 175 mV to 222 mV while the outputs slew and lies
 
 The supply current varies by less than 1 uA over the corners. Each cycle draws between 30.5 uA and 32.3 uA, the OTA most of it. The cycles that strobe the comparators and apply a reference, B, D, E and F, draw the most, 31.4 uA to 32.3 uA, and the inversion cycles, which do neither, the least, 30.6 uA to 31.3 uA.
 
-The fault ``ota_tail_settling`` applies ``tests/faults/ota_tail.patch``, the OTA's tail cut to a quarter of its width, and must fail ``spec:settling``. ``signoff run signoff/thetra.toml`` of the tree before commit b53c4f4, where the entry was added, judged it on the core's schematic and caught it, with 5.37 us to 7.90 us at the 15 corners.
+The fault ``ota_tail_settling`` applies ``tests/faults/ota_tail.patch``, the OTA's tail cut to a quarter of its width, and must fail ``spec:settling``. ``signoff run signoff/thetra.toml`` of the tree before commit b53c4f4, where the entry was added, judged it on the core's schematic and caught it, with 5.37 us to 7.90 us at the 15 corners. With the drift check that the benches have since, the faulty OTA cannot bring its output common mode to ``vcm``, because the two chains of each sink on ``cmc`` cannot give up the 6.75 uA that the narrow tail leaves over, so ``settle`` names the drift and prints no figure. A first form of that check ended ngspice with an error code, which ``signoff`` counts as a run that could not be judged rather than as a failed row, and the fault was not caught.
 
 Tests
 -----
