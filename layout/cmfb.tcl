@@ -1,19 +1,3 @@
-# trunk heights of a channel
-proc levels {base nets} {
-    global margin pitch
-    set result {}
-    set y [expr {$base + $margin}]
-    foreach net $nets {
-        dict set result $net $y
-        set y [expr {$y + $pitch}]
-    }
-    return $result
-}
-proc height {nets} {
-    global margin pitch
-    return [expr {2 * $margin + $pitch * ([llength $nets] - 1)}]
-}
-
 # on and off pins of a switch, ready for thetra::wire
 # The two tracks end side by side at the part's edge, one track apart, which
 # is closer than two vias with their metal3 may stand. The off track is run
@@ -60,8 +44,8 @@ thetra::build cmfb {
     # plates face the driven-node switches below, top plates the summing-node
     # switches above.
     set y 0
-    set level(bottom) [levels $y $channel(bottom)]
-    set y [expr {$y + [height $channel(bottom)]}]
+    set level(bottom) [thetra::levels $y $channel(bottom) $margin $pitch]
+    set y [expr {$y + [thetra::span $channel(bottom) $margin $pitch]}]
 
     set S1(p) [thetra::place tgate_w10l0p15x2 [expr {$middle - [thetra::width $driven]}] $y]
     set S2(p) [thetra::place tgate_w10l0p15x2 [expr {-$inner - [thetra::width $driven]}] $y h]
@@ -105,8 +89,8 @@ thetra::build cmfb {
     set T2(n) [thetra::place tgate_w0p42l0p3x2 $inner $y]
     set T1(n) [thetra::place tgate_w0p42l0p3x2 [expr {-$middle}] $y h]
     set y [expr {$y + [thetra::height $summing]}]
-    set level(top) [levels $y $channel(top)]
-    set y [expr {$y + [height $channel(top)]}]
+    set level(top) [thetra::levels $y $channel(top) $margin $pitch]
+    set y [expr {$y + [thetra::span $channel(top) $margin $pitch]}]
     set roof $y
 
     # plates

@@ -10,21 +10,6 @@ proc along {pin x} {
     return [list $net $layer [expr {$x - 0.3}] $y1 [expr {$x + 0.3}] $y2]
 }
 
-# trunk heights of a channel
-proc levels {base nets} {
-    global margin pitch
-    set result {}
-    set y [expr {$base + $margin}]
-    foreach net $nets {
-        dict set result $net $y
-        set y [expr {$y + $pitch}]
-    }
-    return $result
-}
-proc height {nets} {
-    global margin pitch
-    return [expr {2 * $margin + $pitch * ([llength $nets] - 1)}]
-}
 
 # a part on both sides, ring edges facing the axis
 # Side a is the part mirrored, so the ring's left edge faces the axis on both
@@ -91,22 +76,22 @@ thetra::build comparator {
     set S [thetra::place diffpair_n_w5l1x8 [expr {-$gap / 2.0 - [thetra::width $pair]}] $y]
     set R [thetra::place diffpair_n_w5l1x8 [expr {$gap / 2.0}] $y h]
     set y [expr {$y + [thetra::height $pair]}]
-    set level(drain) [levels $y $channel(drain)]
-    set y [expr {$y + [height $channel(drain)]}]
+    set level(drain) [thetra::levels $y $channel(drain) $margin $pitch]
+    set y [expr {$y + [thetra::span $channel(drain) $margin $pitch]}]
 
     # row of nmos banks and tail halves
     set edge 2.2
     set N [sides bank_n_w2l0p5x2_w1l0p5x3 $nmos $edge $y]
     set T [beside bank_n_w5l0p5x8 $tail [expr {[lindex [dict get $N b box] 2] + $gap}] $y]
     set y [expr {$y + max([thetra::height $nmos], [thetra::height $tail])}]
-    set level(latch) [levels $y $channel(latch)]
-    set y [expr {$y + [height $channel(latch)]}]
+    set level(latch) [thetra::levels $y $channel(latch) $margin $pitch]
+    set y [expr {$y + [thetra::span $channel(latch) $margin $pitch]}]
 
     # row of pmos banks and tail resets
     set P [sides bank_p_w2l0p5x2_w1l0p5x2_w1l0p5x3 $pmos $edge $y]
     set C [beside bank_p_w1l0p5x1 $reset [expr {[lindex [dict get $P b box] 2] + $gap}] $y]
     set y [expr {$y + max([thetra::height $pmos], [thetra::height $reset])}]
-    set level(top) [levels $y $channel(top)]
+    set level(top) [thetra::levels $y $channel(top) $margin $pitch]
 
     # drains
     # Each drain leaves from the outer da pin of its own side's pair. At the

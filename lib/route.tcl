@@ -120,3 +120,19 @@ proc thetra::wire {net y pins} {
     rect m3 $left [expr {$y - $trunkwidth / 2.0}] $right [expr {$y + $trunkwidth / 2.0}]
     return [list $left $right]
 }
+
+# trunk heights of a channel, the first a margin above its base
+proc thetra::levels {base nets margin pitch} {
+    set result {}
+    set y [expr {$base + $margin}]
+    foreach net $nets {
+        dict set result $net $y
+        set y [expr {$y + $pitch}]
+    }
+    return $result
+}
+
+# height of a channel, a margin below and above its trunks
+proc thetra::span {nets margin pitch} {
+    return [expr {2 * $margin + $pitch * ([llength $nets] - 1)}]
+}
