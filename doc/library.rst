@@ -75,6 +75,8 @@ Leaf cells
      - metal4 risers from each pin, metal2, metal3 or metal4, to a metal3 trunk at height Y, a metal4 pin taking its riser without a via3; refuses a pin on another layer, a riser that comes within the metal4 spacing of another net's riser, a trunk that comes within the metal3 spacing of another net's trunk, and a trunk through a placed part
    * - ``pick INSTANCE NET ...``, ``width PART``, ``height PART``
      - the pins of a placed part on any of the nets named, as ``wire`` takes them, and the size of a part's box; ``pick`` refuses a net that the part has no pin on
+   * - ``levels BASE NETS MARGIN PITCH``, ``span NETS MARGIN PITCH``
+     - the trunk heights of a routing channel, the first a margin above its base and the others a pitch apart, and the channel's height with a margin below and above
    * - ``mimunit X Y SIDE``
      - one MiM unit, a square capm of side SIDE with its lower left corner at X Y on a metal3 plate, contacted over its whole area by mimcc to a metal4 patch; refuses SIDE under the kit's minimum and off the 5 nm grid
    * - ``mimtop X Y SIDE NET COLUMN``
