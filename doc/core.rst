@@ -255,7 +255,7 @@ The output common mode rises by 175 mV to 222 mV while the outputs slew and lies
 
 The supply current varies by less than 1 uA over the corners. Each cycle draws between 30.5 uA and 32.3 uA, the OTA most of it. The cycles that strobe the comparators and apply a reference, B, D, E and F, draw the most, 31.4 uA to 32.3 uA, and the inversion cycles, which do neither, the least, 30.6 uA to 31.3 uA.
 
-The fault ``ota_tail_settling`` applies ``tests/faults/ota_tail.patch``, the OTA's tail cut to a quarter of its width, and must fail ``spec:settling``. ``signoff run signoff/thetra.toml`` of the tree before commit b53c4f4, where the entry was added, judged it on the core's schematic and caught it, with 5.37 us to 7.90 us at the 15 corners. With the drift check that the benches have since, the faulty OTA cannot bring its output common mode to ``vcm``, because the two chains of each sink on ``cmc`` cannot give up the 6.75 uA that the narrow tail leaves over, so ``settle`` names the drift and prints no figure. A first form of that check ended ngspice with an error code, which ``signoff`` counts as a run that could not be judged rather than as a failed row, and the fault was not caught.
+The fault ``ota_tail_settling`` applies ``tests/faults/ota_tail.patch``, the OTA's tail cut to a quarter of its width, and must fail ``spec:settling``. ``signoff run signoff/thetra.toml`` of the tree before commit b53c4f4, where the entry was added, judged it on the core's schematic and caught it, with 5.37 us to 7.90 us at the 15 corners. With the drift check that the benches have since, the faulty OTA cannot bring its output common mode to ``vcm``, because the two chains of each sink on ``cmc`` cannot give up the 6.75 uA that the narrow tail leaves over, so ``settle`` names the drift and prints no figure. In the clean clone's ``.ci/run`` at commit d49d7c7, ``signoff`` caught the fault that way at all 15 corners, with the output common mode 5.4 mV to 12.6 mV below ``vcm``. A first form of that check ended ngspice with an error code, which ``signoff`` counts as a run that could not be judged rather than as a failed row, and the fault was not caught.
 
 Tests
 -----
