@@ -292,6 +292,8 @@ Tests
 
 In the supply case each comparator strobe draws 2.44 pC on the rising and 3.42 pC on the falling edge of ``latch`` for the three comparators and their driver, and a driver with two driven-node switches 89 fC and 111 fC. The held core's operating point leaves the comparators' set-reset latches at their balanced point, where they draw some 21.6 uA, so the case holds ``c_inc``, ``c_hi`` and ``c_lo`` at 0 V for its static current. The benches start from the same balanced point and leave it in the reset step, before they measure.
 
+``tests/decks.test`` reads the configuration and the locked limits for the decks behind binding rows, with the fixtures that they include, and fails if any of them holds a ``trnoise`` source, since such a source does not repeat and its 100 uV of output noise is twice the settling window. A copy of ``settle`` with a planted ``trnoise`` source is found, a source in a comment line is not counted, and a deck that cannot be read fails.
+
 ``tests/seq.test`` checks the generator: a period of 5.0 us, 268 cycles in 8-6 mode, every pin's closures per cycle kind and phase against the table, the early pins opening 50 ns before the late ones, the latch a tick into its gap, the window columns of the conversion, ngspice reading the vectors, and refusals of k or n out of range, missing and garbled tables and unknown programs.
 
 Run time
