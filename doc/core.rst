@@ -147,7 +147,7 @@ Benches
 Results
 -------
 
-The figures below come from ``signoff sim signoff/thetra.toml settle --schematic`` and ``signoff sim signoff/thetra.toml supply --schematic`` at commit aa9bff2, at all 15 corners.
+The figures below come from ``signoff sim signoff/thetra.toml settle --schematic`` and ``signoff sim signoff/thetra.toml supply --schematic`` at commit aa9bff2, at all 15 corners. ``signoff run`` in a clean clone's ``.ci/run`` at commit d49d7c7 gave the same figures at tt_m40, ss_m40, sf_m40 and ff_125, where they were compared.
 
 .. list-table:: Schematic, 15 corners
    :header-rows: 1
