@@ -299,7 +299,7 @@ In the supply case each comparator strobe draws 2.44 pC on the rising and 3.42 p
 Run time
 --------
 
-One run of ``settle`` took 32.1 s of CPU time at ss_125 and one of ``supply`` 63.9 s, with ``signoff``'s start-up file, each deck of the 15-corner run above alone on this machine, and ``tests/core.test`` read 32.8 s and 63.4 s with the CMFB of three units. The plan budgets 30 s for each on the core's extracted netlist, which will hold every finger as a device of its own, so both benches exceed their budgets already on the schematic. Their 30 runs in ``signoff run`` take some 24 CPU-minutes, and the tail fault's 15 runs of ``settle`` some 8 more.
+One run of ``settle`` took 32.1 s of CPU time at ss_125 and one of ``supply`` 63.9 s, with ``signoff``'s start-up file, each deck of the 15-corner run above alone on this machine, and ``tests/core.test`` read 32.8 s and 63.4 s with the CMFB of three units. The plan budgets 30 s for each on the core's extracted netlist, which will hold every finger as a device of its own, so both benches exceed their budgets already on the schematic. Their 30 runs in ``signoff run`` take some 24 CPU-minutes, and the tail fault's 15 runs of ``settle`` some 8 more. A clean clone's ``.ci/run`` pinned to two cores with ``taskset`` took 40 min 1 s at commit fc69554, with ``signoff``'s specification stage at 1647 s and its faults at 286 s, against 19 min 46 s, 702 s and 273 s before the core.
 
 Open items
 ----------
