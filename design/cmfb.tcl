@@ -69,9 +69,9 @@ proc cmfb::figures {choice corner} {
     variable comparators
     lassign [chains $corner] gm gate current
     set cmc [expr {2 * $gate}]
-    lassign $choice coupling sampling
+    lassign $choice coupling sharing
     set cc [expr {$coupling * $unit}]
-    set cs [expr {$sampling * $unit}]
+    set cs [expr {$sharing * $unit}]
     set others [expr {$comparators * [comparator $corner] + $switches}]
     set common [expr {[series $feedback $gates] + $others + $cc}]
     set differential [expr {[series $feedback [expr {$sampling + $gates}]] + $others}]
@@ -117,9 +117,9 @@ proc cmfb::report {} {
                 set where $corner
             }
         }
-        lassign $choice coupling sampling
+        lassign $choice coupling sharing
         lappend lines [format "%-6s %-6s %7.1f%% %7.1f%% %8.3f %8.3f %8.3f %8.1f%% %8.0f %7.0f%%  %s" \
-            "$coupling u" "$sampling u" [expr {100 * [dict get $worst sampled]}] \
+            "$coupling u" "$sharing u" [expr {100 * [dict get $worst sampled]}] \
             [expr {100 * [dict get $worst transferred]}] [expr {[dict get $worst tau1] * 1e6}] \
             [expr {[dict get $worst tau2] * 1e6}] [expr {[dict get $worst left] * 1e3}] \
             [expr {100 * [dict get $worst refresh]}] [expr {[dict get $worst charge] * 1e15}] \
