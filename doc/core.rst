@@ -3,7 +3,7 @@ Converter core
 
 The cell ``adc_core`` is the analog datapath of the incremental-plus-cyclic converter: the OTA, the switched-capacitor CMFB, the capacitor array ``mimarray_w11_5x8``, 42 transmission gates in 23 switch groups, a local driver for every control pin and three comparators. Its schematic is ``spice/adc_core.spice``. The step sequence, the decisions' effect on the reference switches and the counting stay in the benches, so the cell holds no ideal element and no logic beyond its drivers. The core is not laid out yet, and its rows stand on the schematic.
 
-On the schematic at the 15 corners a 0.8 V differential step settles to 1/16384 in 0.62 us to 0.82 us, against 1.5 us in the specification and 1.2 us as the design target, and the core draws 31.4 uA to 32.2 uA averaged over a 14-bit conversion, against 60 uA and 35 uA.
+On the schematic at the 15 corners a 0.8 V differential step settles to 1/16384 in 0.62 us to 0.82 us, against 1.5 us in the specification and 1.2 us as the design target. With the extracted subcells in place of their schematics, the step fails the 1.5 us row at ss_m40. The core draws 31.4 uA to 32.2 uA averaged over a 14-bit conversion, against 60 uA and 35 uA.
 
 Design
 ------
@@ -17,8 +17,10 @@ The three comparators share the outputs. ``c_inc`` compares ``voutp`` with ``vou
 
    * - Port
      - Function
-   * - ``vdd``, ``vss``
-     - 1.8 V supply and ground
+   * - ``vdd``
+     - 1.8 V supply. The figures are given at 1.8 V, and at 1.62 V the settling row fails.
+   * - ``vss``
+     - ground
    * - ``vinp``, ``vinn``
      - input, ±0.225 V differential about a common mode of 0.35 V to 0.95 V
    * - ``vrefp``, ``vrefn``
@@ -304,4 +306,4 @@ One run of ``settle`` took 32.1 s of CPU time at ss_125 and one of ``supply`` 63
 Open items
 ----------
 
-The core is not laid out, so ``settling`` and ``supply_current`` stand on the schematic and remain in ``signoff/pending``. The comparators' kick moves the summing nodes' common mode by about 300 mV for some 50 ns in each gap, far beyond the 50 mV that the plan sets for the common mode at the ends of its ranges. That row judges the summing nodes, and whether it should hold in the gap, when no capacitor samples, or only within the phases is for the benches at the ends of the ranges.
+The core is not laid out, so ``settling`` and ``supply_current`` stand on the schematic and remain in ``signoff/pending``. With the extracted subcells in place of their schematics, the step fails the 1.5 us row at ss_m40. The comparators' kick moves the summing nodes' common mode by about 300 mV for some 50 ns in each gap, far beyond the 50 mV that the plan sets for the common mode at the ends of its ranges. That row judges the summing nodes, and whether it should hold in the gap, when no capacitor samples, or only within the phases is for the benches at the ends of the ranges.

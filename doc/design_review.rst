@@ -269,7 +269,7 @@ The fourth review, *Design review of the plan*, section Fourth review, concerns 
      - The extracted OTA alone takes 1.16 to 1.19 us, and the core adds the poles of the switches inside the loop and the CMFB's Cs, about 1.25 us by the reviewer's estimate.
      - minor
      - Those terms are in the settling budget, and the core's schematic is timed at ss_125 and sf_m40 before it is laid out.
-     - ``settle`` on the core's schematic at 15 corners, 0.622 us to 0.820 us, with 0.819 us at ss_125 and 0.782 us at sf_m40. The integration transfer loads each output with some 2 pF against the 2.8 pF of the OTA's own bench, so no switch or β·GBW was changed. The row ``settling`` stays open until the core is laid out.
+     - ``settle`` on the core's schematic at 15 corners, 0.622 us to 0.820 us, with 0.819 us at ss_125 and 0.782 us at sf_m40. The integration transfer loads each output with some 2 pF against the 2.8 pF of the OTA's own bench, so no switch or β·GBW was changed. The row ``settling`` stays open, and with the extracted subcells in the core's schematic the step fails it at ss_m40.
    * - 27
      - The CMFB's excursion target could not be met.
      - With Cc = Cs = 0.25 pF the output common mode rose 150 to 210 mV during a 0.8 V step in the plan's probe and returned within 2 mV by the end of the phase.
